@@ -1,8 +1,11 @@
 SIGNOFF ?= signoff
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: sim check test signoff pending bench crossing op plots setup clean
+.PHONY: sim check test signoff pending bench crossing op plots setup clean gds
 
 # function bench at one corner, printing the settled gains
 sim:
@@ -16,24 +19,35 @@ bench:
 crossing:
 	$(SIGNOFF) sim benches/crossings.toml $(BENCH) --corner $(CORNER)
 
-check: test signoff pending
+check: test gds signoff pending
+
+# GDS of the drawn cells from the kit's PCells: make gds [CELLS=artpga_ota]
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+gds:
+	klayout -zz -r layout/draw.py $(if $(CELLS),-rd cells=$(CELLS))
 
 # the benches' own measurements on ideal stand-ins with known answers
 test: setup
-	python3 -m pytest -q tests
+	$(PY) -m pytest -q tests
 
 # saturation margins of every OTA and buffer device
 op:
 	$(SIGNOFF) sim signoff/artpga.toml operating_point --corner $(CORNER) --schematic
 
-setup:
-	python3 -m pip install --quiet -r requirements.txt
+# Python packages go into a virtual environment, since Debian's own Python refuses pip.
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
 
 # doc/function_tt.png and doc/loop_tt.png from fresh tt runs
 plots: setup
 	$(SIGNOFF) sim signoff/artpga.toml function --corner tt
 	$(SIGNOFF) sim signoff/artpga.toml loop --corner tt
-	python3 doc/plot_curves.py
+	$(PY) doc/plot_curves.py
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -1,7 +1,8 @@
-artpga feedback buffer in its own broken loop, main loop open, gain code 00
+artpga feedback buffer in its own broken loop, main loop closed at DC only, gain code 00
 
 .param iref=1u
 .param vlevel=2.0
+.param ctap=0
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -9,11 +10,10 @@ Vss vss 0 0
 Vref vref 0 {vref}
 Iref vdd iref {iref}
 
-* BUFFER INPUT FROM THE BENCH
-* The OTA stays as a load only, its input held at the same level as the tap.
-Vlevel level 0 {vlevel}
-Rlevel level bufin 10k
-Rota level otain 10k
+* INPUT THROUGH 10 KOHM
+* Gain 1, so the output and FB sit at the input level.
+Vsig sig 0 {vlevel}
+Rsig sig vin 10k
 
 * GAIN BITS THROUGH 1 KOHM, CODE 00
 Vg0 g0s 0 0
@@ -25,35 +25,50 @@ Rg0b g0bs g0b 1k
 Rg1 g1s g1 1k
 Rg1b g1bs g1b 1k
 
-* LEAF CELLS, MAIN LOOP OPEN
-* The buffer's output reaches its inverting input through the Tian probe.
-Xbias vss iref vbn artpga_bias
-Xota vdd vss vbn otain tap otaout artpga_ota
-Xbuffer vdd vss vbn bufin inn fb artpga_buffer
-Xladder vdd vss fb vref g0 g0b g1 g1b tap artpga_ladder
-Cw_vbn vbn vss 20f
-Cw_vout bufin vss 15f
-Cw_fb fb vss 10f
-Cw_tap tap vss 10f
-Cadc otaout vss 2p
+* DEVICE
+.include spice/artpga.spice
+Xcore vdd vss iref vref vin g0 g0b g1 g1b vout tap inn fb fbinn artpga_core
+Cadc vout vss 2p
+
+* MAIN LOOP, CLOSED AT DC ONLY
+* The inductor closes the main loop for the operating point and opens it above a few mHz,
+* where INN is held at AC ground, so the OTA keeps its real operating point and output
+* impedance as the buffer's source. A smaller inductor rings with the ladder near 1 Hz.
+* Ctap puts back the OTA input on the tap, measured below at the same operating point.
+Lhold tap inn 1e15
+Chold inn hold 1
+Vhold hold vss dc 0 ac 0
+Ctap tap vss {ctap}
 
 * TIAN PROBE
-Vprobe fb inn dc 0 ac 1
+Vprobe fb fbinn dc 0 ac 0
 Iprobe 0 fb dc 0 ac 0
 
 .options method=gear reltol=1e-4
 
 .control
-save v(fb) vprobe#branch
+save v(fb) vprobe#branch vhold#branch
 let pm_worst = 1000
 let dc_gain_worst = 1000
 
 foreach tenths 13 20 26
   let target = $tenths / 10
   alterparam vlevel = $&target
+  alterparam ctap = 0
   reset
 
+  * OTA input capacitance at INN, 1 MHz
+  alter @vhold[acmag] = 1
+  ac lin 1 1meg 1meg
+  let input_ff = 1e15 * abs(imag(i(vhold))) / (2 * pi * 1e6)
+  echo "ctap_vout{$tenths}_ff = $&input_ff"
+  let input_farad = input_ff * 1e-15
+  alterparam ctap = $&input_farad
+  reset
+  destroy all
+
   * voltage then current injection
+  alter @vhold[acmag] = 0
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
   ac dec 20 0.1 1g

@@ -3,6 +3,8 @@ artpga_buffer open loop, unity gain, Tian break between out and inn
 .param vin=2.0
 
 * SUPPLIES AND BIAS
+.include spice/artpga_bias.spice
+.include spice/artpga_ladder.spice
 VDD vdd 0 {vdd}
 VREF vref 0 {vref}
 Iref 0 iref {iref}
@@ -17,19 +19,10 @@ Xdut vdd 0 vbn inp inn out artpga_buffer
 Vbreak inn out dc 0 ac 1
 Ibreak 0 inn dc 0 ac 0
 
-* LADDER ESTIMATE
-* Eight rhigh units of 162 kOhm (1.3 MOhm typical), the MIM shunts in series, and the
-* resistors' own capacitance.
-XRl1 out l1 0 rhigh w=2u l=234u b=0
-XRl2 l1 l2 0 rhigh w=2u l=234u b=0
-XRl3 l2 l3 0 rhigh w=2u l=234u b=0
-XRl4 l3 l4 0 rhigh w=2u l=234u b=0
-XRl5 l4 l5 0 rhigh w=2u l=234u b=0
-XRl6 l5 l6 0 rhigh w=2u l=234u b=0
-XRl7 l6 l7 0 rhigh w=2u l=234u b=0
-XRl8 l7 vref 0 rhigh w=2u l=234u b=0
-XCshunt out vref cap_cmim w=10u l=10u
-Cladder out 0 150f
+* LADDER AS BUILT, CODE 00
+* The tap carries the OTA input, 65 fF at tt by buffer_loop.
+Xladder vdd 0 out vref 0 vdd 0 vdd tap artpga_ladder
+Ctap tap 0 65f
 
 .options method=gear reltol=1e-4
 .control

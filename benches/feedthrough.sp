@@ -22,16 +22,9 @@ Rg0b g0bs g0b 1k
 Rg1 g1s g1 1k
 Rg1b g1bs g1b 1k
 
-* LEAF CELLS WIRED AS THE TOP
-Xbias vss iref vbn artpga_bias
-Xota vdd vss vbn vin inn vout artpga_ota
-Xbuffer vdd vss vbn vout fb fb artpga_buffer
-Xladder vdd vss fb vref g0 g0b g1 g1b tap artpga_ladder
-Cw_vbn vbn vss 20f
-Cw_vout vout vss 15f
-Cw_fb fb vss 10f
-Cw_tap tap vss 10f
-Cw_vin vin vss 10f
+* DEVICE, MAIN LOOP BROKEN AT THE TAP
+.include spice/artpga.spice
+Xcore vdd vss iref vref vin g0 g0b g1 g1b vout tap inn fb fb artpga_core
 
 * TIAN PROBE, SHORT AND IDLE FOR THE CLOSED-LOOP RUN
 Vprobe tap inn dc 0 ac 1

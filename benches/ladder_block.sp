@@ -9,6 +9,7 @@ artpga_ladder block testbench
 .param actest = 0
 
 * SUPPLIES AND BIAS
+.include spice/artpga_bias.spice
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 Iref vdd iref {iref}

@@ -38,8 +38,8 @@ foreach tenths 13 26
   op
   foreach block xota xbuffer
     foreach device xm1 xm2 xm5 xm7
-      let margin = 1e3 * (abs(@n.xdut.{$block}.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xdut.{$block}.{$device}.nsg13_hv_nmos[vdss]))
-      let current = 1e6 * abs(@n.xdut.{$block}.{$device}.nsg13_hv_nmos[ids])
+      let margin = 1e3 * (abs(@n.xdut.xcore.{$block}.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.{$block}.{$device}.nsg13_hv_nmos[vdss]))
+      let current = 1e6 * abs(@n.xdut.xcore.{$block}.{$device}.nsg13_hv_nmos[ids])
       echo "margin_{$block}_{$device}_vout{$tenths}_mv = $&margin"
       echo "id_{$block}_{$device}_vout{$tenths}_ua = $&current"
       if margin < margin_worst
@@ -47,8 +47,8 @@ foreach tenths 13 26
       end
     end
     foreach device xm3 xm4 xm6
-      let margin = 1e3 * (abs(@n.xdut.{$block}.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.{$block}.{$device}.nsg13_hv_pmos[vdss]))
-      let current = 1e6 * abs(@n.xdut.{$block}.{$device}.nsg13_hv_pmos[ids])
+      let margin = 1e3 * (abs(@n.xdut.xcore.{$block}.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.{$block}.{$device}.nsg13_hv_pmos[vdss]))
+      let current = 1e6 * abs(@n.xdut.xcore.{$block}.{$device}.nsg13_hv_pmos[ids])
       echo "margin_{$block}_{$device}_vout{$tenths}_mv = $&margin"
       echo "id_{$block}_{$device}_vout{$tenths}_ua = $&current"
       if margin < margin_worst

@@ -4,6 +4,7 @@ artpga_ota open loop in unity feedback
 .options method=gear reltol=1e-4
 
 * SUPPLIES AND BIAS
+.include spice/artpga_bias.spice
 Vdd vdd 0 {vdd}
 Iref 0 iref {iref}
 Xbias 0 iref vbn artpga_bias

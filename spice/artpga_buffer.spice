@@ -6,15 +6,15 @@ XM1 d1 inn tail vss sg13_hv_nmos w=24u l=1.5u ng=2 ; weak inversion at 1 uA for 
 XM2 d2 inp tail vss sg13_hv_nmos w=24u l=1.5u ng=2 ; matches XM1
 
 * MIRROR LOAD
-XM3 d1 d1 vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1 ; quarter of XM6 at its L, so d2 rests where XM6 carries 4 uA, short L for the mirror pole
+XM3 d1 d1 vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1 ; fifth of XM6 at its L, so d2 rests where XM6 carries 5 uA, short L for the mirror pole
 XM4 d2 d1 vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1 ; matches XM3
 
 * TAIL
 XM5 tail vbn vss vss sg13_hv_nmos w=16u l=4u ng=8 ; 8 units, 2 uA
 
 * OUTPUT STAGE
-XM6 out d2 vdd vdd sg13_hv_pmos w=32u l=0.5u ng=4 ; 4 uA plus the ladder current, short L for gm2 over gate capacitance, 0.26 V margin at 2.6 V and 3.0 V
-XM7 out vbn vss vss sg13_hv_nmos w=32u l=4u ng=16 ; 16 units, 4 uA
+XM6 out d2 vdd vdd sg13_hv_pmos w=40u l=0.5u ng=5 ; 5 uA plus the ladder current at the density of XM3, short L for gm2 over gate capacitance
+XM7 out vbn vss vss sg13_hv_nmos w=40u l=4u ng=20 ; 20 units, 5 uA, gm2 for the drawn ladder's load on FB
 
 * COMPENSATION
 XRz d2 mid vss rppd w=0.5u l=80u b=0 ; 41 kOhm, about three times 1/gm2, puts a left-half-plane zero near the output pole

@@ -85,7 +85,9 @@ def port_flags():
 
 @pytest.mark.parametrize("path", CELLS, ids=lambda path: path.name)
 def test_every_net_has_a_dc_path(path):
-    assert floating_nets(path.read_text(), port_flags()) == {path.stem: []}
+    found = floating_nets(path.read_text(), port_flags())
+    assert path.stem in found
+    assert {cell: nets for cell, nets in found.items() if nets} == {}
 
 
 def test_floating_gate_is_found():

@@ -117,3 +117,51 @@ so the tap reached the OTA through 1 TOhm and the loop test read 73 dB instead o
 80 dB. The gates of the stand-in are now B-source conductances switched by their
 control. Note also that ngspice knows no ``pi`` inside a brace expression of an
 element value, so the stand-ins write 2 pi out as a number.
+
+Buffer loop bench with the OTA at its operating point
+-----------------------------------------------------
+
+The buffer's broken loop used to drive the buffer from a bench source while the OTA
+ran open-loop as a load, with its output at VDD - 75 mV and its output PMOS in
+triode. The bench now keeps the whole core. An inductor from the tap to INN closes
+the main loop for the operating point and opens it at AC, where a large capacitor
+holds INN at ground, so the OTA sits at its real operating point and its output
+impedance is the buffer's source. The OTA input that the tap loses is put back as a
+capacitor of the value measured at INN in the same run (58 to 67 fF over the
+corners). The first inductor, 1 GH, rang with the ladder's capacitance near 1 Hz
+and read the buffer's DC gain 5 dB low at 0.1 Hz (74.0 dB against 79.3 dB at 1 Hz,
+tt, VOUT at 1.3 V). At 1e15 H the loop gain is flat from 0.1 to 100 Hz (79.1 dB at
+both points), near the 80.3 dB of the buffer alone at 2.0 V (buffer_open, tt).
+
+Buffer margin against the drawn ladder's load on FB
+---------------------------------------------------
+
+The drawn ladder is expected to add 100 to 145 fF to the 0.36 to 0.52 pF that the
+schematic ladder puts on FB. With 150 fF more on FB the buffer fell from 61.2 to
+55.9 deg at ss_bcs_hot with IREF at 0.85 uA and VOUT at 1.3 V (buffer_loop), below
+the 58 deg that we hold before drawing. Four changes were run at that case and at
+ff_cold:
+
+- Miller capacitor 0.32 pF: 59.3 deg, but the lag at the main loop's crossover grew
+  and the loop lost 0.6 deg at ss_bcs_hot (57.9 deg with 0.85 uA).
+- Nulling resistor 50 kOhm: 60.4 deg, 62.5 deg at ff_cold with IREF at 1.2 uA.
+- Second stage at 5 uA instead of 4 uA, XM6 and XM7 widened at the same current
+  density: 61.9 deg, 66.3 deg at ff_cold, loop margin unchanged, supply current
+  16.7 uA instead of 15.7 uA.
+- 5 uA and 50 kOhm together: 66.7 deg, but 58.9 deg at ff_cold with IREF at 1.2 uA,
+  where the zero falls too far below the buffer's crossover.
+
+We took the 5 uA second stage. Without the added load the buffer keeps 67.3 deg or
+more at the five corners with both IREF values (signoff run on the schematic).
+
+Ladder unit size from 300 mismatch samples
+------------------------------------------
+
+The 40-sample run had put the three-sigma spread of the gain-8 error at 0.66%,
+above the 0.6% budget. A run of 300 fixed-seed samples at tt (offset bench,
+``signoff sim signoff/artpga.toml offset --corner tt --samples 300``, 29 s) gives a
+sigma of 0.195%, so three sigma is 0.585% about a mean of 0.020%. The ladder's own
+ratio spreads the same, 0.586%. The 40-sample figure was sampling error (its sigma
+has about 11% standard error). The units therefore stay at four bars of
+2.3 by 66.2 um (609 um2 a unit). The same run puts the offset's three sigma at
+5.9 mV about a mean of -0.06 mV.

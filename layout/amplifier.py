@@ -1,0 +1,407 @@
+from primitives import Drawing
+
+# SIZES
+# Finger widths and lengths in um. The two cells share one floorplan and differ only here.
+OTA = {
+    "cell": "artpga_ota",
+    "nets": {"mirror": "mirror", "first": "first", "zero": "zero"},
+    "pair": (10.0, 2.0),  # XM1 and XM2, two fingers each
+    "load": (8.0, 1.2),  # XM3 and XM4, two fingers each
+    "tail": (2.0, 4.0, 8),
+    "second": (16.0, 1.2, 5),
+    "sink": (2.0, 4.0, 20),
+    "rz": (1.0, 45.0, 2),  # width, length, bars in series
+    "cc": 39.0,
+}
+BUFFER = {
+    "cell": "artpga_buffer",
+    "nets": {"mirror": "d1", "first": "d2", "zero": "mid"},
+    "pair": (12.0, 1.5),
+    "load": (4.0, 0.5),
+    "tail": (2.0, 4.0, 8),
+    "second": (8.0, 0.5, 5),
+    "sink": (2.0, 4.0, 20),
+    "rz": (0.5, 80.0, 4),
+    "cc": 13.9,
+}
+
+GRID = 0.005
+TRACK = 0.3  # Metal2 track and Metal3 trunk width
+PITCH = 0.7  # track pitch in a channel
+STRIP = 0.16  # PCell source and drain Metal1 width
+STUB = 0.26  # gate contact Metal1 width
+RING = 1.0  # substrate tie width
+TAP_GAP = 0.4  # Activ gap where two tie strips meet
+DUMMY_GAP = 0.3  # Activ gap to an end dummy, under one ThickGateOx
+NWELL_OVER = 0.62  # NWell and ThickGateOx beyond PMOS Activ
+TGO_X = 0.27  # NMOS ThickGateOx beyond Activ
+TGO_Y = 0.52
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Row:
+    """A kit MOS PCell of ng fingers with its Activ's lower left corner at (x, y)."""
+
+    def __init__(self, drawing, pcell, x, y, finger, length, fingers):
+        self.x, self.y = snap(x), snap(y)
+        self.finger, self.length, self.fingers = finger, length, fingers
+        self.pitch = length + 0.38
+        self.top = self.y + finger
+        self.right = snap(self.x + fingers * self.pitch + 0.3)
+        drawing.device(pcell, self.x, self.y, w=f"{finger * fingers:g}u", l=f"{length:g}u", ng=fingers)
+
+    def diffusion(self, index):
+        return snap(self.x + index * self.pitch + 0.15)
+
+    def gate(self, index):
+        return snap(self.x + index * self.pitch + 0.34 + self.length / 2)
+
+    def gate_span(self, first, last):
+        return snap(self.x + first * self.pitch + 0.34), snap(self.x + last * self.pitch + 0.34 + self.length)
+
+    @staticmethod
+    def width(length, fingers):
+        return snap(fingers * (length + 0.38) + 0.3)
+
+
+class Floorplan:
+    """Rows of fingers joined by Metal2 tracks in the channels between them and Metal3 trunks across."""
+
+    def __init__(self, name):
+        self.drawing = Drawing(name)
+        self.tracks = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.drawing.box(layer, snap(x1), snap(y1), snap(x2), snap(y2))
+
+    # TRACKS AND TRUNKS
+    def track(self, key, y, *xs):
+        entry = self.tracks.setdefault(key, {"y": snap(y), "xs": []})
+        if entry["y"] != snap(y):
+            raise ValueError(f"track {key} placed at {entry['y']} and {y}")
+        entry["xs"].extend(xs)
+        return entry["y"]
+
+    def extend(self, key, *xs):
+        """Lengthens a placed track to reach more places."""
+        self.tracks[key]["xs"].extend(xs)
+        return self.tracks[key]["y"]
+
+    def draw_tracks(self):
+        for entry in self.tracks.values():
+            y = entry["y"]
+            self.box("Metal2", min(entry["xs"]) - 0.2, y - TRACK / 2, max(entry["xs"]) + 0.2, y + TRACK / 2)
+
+    def via12(self, x, y):
+        self.drawing.via("Metal1", "Metal2", snap(x), snap(y))
+
+    def trunk(self, x, *tracks):
+        ys = [self.extend(key, x) for key in tracks]
+        for y in ys:
+            self.drawing.via("Metal2", "Metal3", snap(x), y)
+        self.box("Metal3", x - TRACK / 2, min(ys) - 0.1, x + TRACK / 2, max(ys) + 0.1)
+
+    # ROW WIRING
+    def strip(self, row, index, key, y_track):
+        """Extends a source or drain strip to a track and drops a via there."""
+        x = row.diffusion(index)
+        edge = row.top if y_track > row.top else row.y
+        self.box("Metal1", x - STRIP / 2, edge, x + STRIP / 2, y_track)
+        self.via12(x, y_track)
+        self.track(key, y_track, x)
+
+    def strip_to(self, row, index, y_end):
+        """Extends a strip to a tie or rail without a via."""
+        x = row.diffusion(index)
+        edge = row.top if y_end > row.top else row.y
+        self.box("Metal1", x - STRIP / 2, edge, x + STRIP / 2, y_end)
+
+    def gate_contact(self, row, index, y_contact):
+        x = row.gate(index)
+        edge = row.top + 0.18 if y_contact > row.top else row.y - 0.18
+        left, right = row.gate_span(index, index)
+        self.box("GatPoly", left, edge, right, y_contact + (0.15 if y_contact > row.top else -0.15))
+        self.drawing.via("GatPoly", "Metal1", x, snap(y_contact))
+        return x
+
+    def gate_stub(self, row, index, y_contact, key, y_track):
+        x = self.gate_contact(row, index, y_contact)
+        self.box("Metal1", x - STUB / 2, y_contact, x + STUB / 2, y_track)
+        self.via12(x, y_track)
+        self.track(key, y_track, x)
+
+    def gate_bar(self, row, below, depth, contacts):
+        """Joins every gate of a row with a poly bar and contacts it under the chosen gates."""
+        left, right = row.gate_span(0, row.fingers - 1)
+        if below:
+            y1, y2 = row.y - depth, row.y - 0.18
+            y_contact = row.y - depth + 0.2
+        else:
+            y1, y2 = row.top + 0.18, row.top + depth
+            y_contact = row.top + depth - 0.2
+        self.box("GatPoly", left, y1, right, y2)
+        for index in contacts:
+            self.drawing.via("GatPoly", "Metal1", row.gate(index), snap(y_contact))
+        return snap(y_contact)
+
+    def dummy_tie(self, row, y_contact, y_end):
+        """Ties an end dummy's gate, source and drain together and runs them to a tie."""
+        self.gate_contact(row, 0, y_contact)
+        self.box("Metal1", row.diffusion(0) - STRIP / 2, y_contact - 0.15, row.diffusion(1) + STRIP / 2, y_contact + 0.15)
+        for index in (0, 1):
+            x = row.diffusion(index)
+            edge = row.top if y_end > row.top else row.y
+            self.box("Metal1", x - STRIP / 2, edge, x + STRIP / 2, y_end)
+
+    # TIES
+    def ptap(self, x1, y1, x2, y2):
+        """A substrate tie strip drawn as one ptap1 PCell."""
+        width, length = snap(x2 - x1), snap(y2 - y1)
+        if width >= length:
+            self.drawing.device("ptap1", snap(x2), snap(y1), rotation=90, w=f"{length:g}u", l=f"{width:g}u")
+        else:
+            self.drawing.device("ptap1", snap(x1), snap(y1), w=f"{width:g}u", l=f"{length:g}u")
+
+    def ntap(self, x1, y1, x2, y2):
+        width, length = snap(x2 - x1), snap(y2 - y1)
+        if width >= length:
+            self.drawing.device("ntap1", snap(x2), snap(y1), rotation=90, w=f"{length:g}u", l=f"{width:g}u")
+        else:
+            self.drawing.device("ntap1", snap(x1), snap(y1), w=f"{width:g}u", l=f"{length:g}u")
+
+
+def floorplan(sizes):
+    plan = Floorplan(sizes["cell"])
+    draw = plan.drawing
+    mirror, first, zero = (sizes["nets"][key] for key in ("mirror", "first", "zero"))
+    pair_w, pair_l = sizes["pair"]
+    load_w, load_l = sizes["load"]
+    tail_w, tail_l, tail_ng = sizes["tail"]
+    second_w, second_l, second_ng = sizes["second"]
+    sink_w, sink_l, sink_ng = sizes["sink"]
+    rz_w, rz_l, rz_bars = sizes["rz"]
+    cc = sizes["cc"]
+
+    # COLUMN PLACES
+    x_left = 2.0
+    tail_width = Row.width(tail_l, tail_ng)
+    centre = snap(x_left + tail_width / 2)
+
+    # SINK ROW, gates below, drains above
+    y_sink = 2.0
+    sink = Row(draw, "nmosHV", x_left, y_sink, sink_w, sink_l, sink_ng)
+    y_vbn_low = snap(y_sink - 0.45)
+    plan.gate_bar(sink, True, 0.58, range(sink_ng))
+    plan.box("Metal1", sink.gate(0) - 0.2, y_sink - 0.6, sink.gate(sink_ng - 1) + 0.2, y_sink - 0.3)
+    for index in range(sink_ng - 1):
+        plan.via12((sink.gate(index) + sink.gate(index + 1)) / 2, y_vbn_low)
+        plan.track("vbn_low", y_vbn_low, sink.gate(index), sink.gate(index + 1))
+    y_out_low = snap(sink.top + 0.7)
+    tie_a = snap(sink.top + 1.0)
+    for index in range(sink_ng + 1):
+        if index % 2:
+            plan.strip(sink, index, "out_low", y_out_low)
+        else:
+            plan.strip_to(sink, index, tie_a + 0.5)
+
+    # TAIL ROW, drains below, gates above
+    y_tail_track = snap(tie_a + RING + 0.3)
+    y_tail = snap(tie_a + RING + 1.0)
+    tail = Row(draw, "nmosHV", x_left, y_tail, tail_w, tail_l, tail_ng)
+    for index in range(tail_ng + 1):
+        if index % 2:
+            plan.strip(tail, index, "tail_low", y_tail_track)
+        else:
+            plan.strip_to(tail, index, tie_a + 0.5)
+    y_vbn = snap(tail.top + 0.45)
+    plan.gate_bar(tail, False, 0.58, range(tail_ng))
+    plan.box("Metal1", tail.gate(0) - 0.2, tail.top + 0.3, tail.gate(tail_ng - 1) + 0.2, tail.top + 0.6)
+    for index in range(tail_ng - 1):
+        plan.via12((tail.gate(index) + tail.gate(index + 1)) / 2, y_vbn)
+        plan.track("vbn", y_vbn, tail.gate(index), tail.gate(index + 1))
+    tie_b = snap(tail.top + 1.0)
+
+    # INPUT PAIR, D A B B A D with A on inn and B on inp
+    y_inn = snap(tie_b + RING + 0.4)
+    y_inp = snap(y_inn + PITCH)
+    y_pair = snap(tie_b + RING + 2.0)
+    pair_width = Row.width(pair_l, 4)
+    dummy_width = Row.width(pair_l, 1)
+    x_pair = snap(centre - pair_width / 2)
+    pair = Row(draw, "nmosHV", x_pair, y_pair, pair_w, pair_l, 4)
+    pair_dummies = [
+        Row(draw, "nmosHV", x_pair - DUMMY_GAP - dummy_width, y_pair, pair_w, pair_l, 1),
+        Row(draw, "nmosHV", pair.right + DUMMY_GAP, y_pair, pair_w, pair_l, 1),
+    ]
+    plan.box("ThickGateOx", pair_dummies[0].x - TGO_X, y_pair - TGO_Y, pair_dummies[1].right + TGO_X, pair.top + TGO_Y)
+    y_pair_contact = snap(y_pair - 0.5)
+    for index, key in ((0, "inn"), (1, "inp"), (2, "inp"), (3, "inn")):
+        plan.gate_stub(pair, index, y_pair_contact, key, y_inn if key == "inn" else y_inp)
+    for dummy in pair_dummies:
+        plan.dummy_tie(dummy, y_pair_contact, tie_b + 0.5)
+
+    # PAIR TO LOAD CHANNEL
+    y_tail_high = snap(pair.top + 0.7)
+    y_mirror = snap(y_tail_high + PITCH)
+    y_first = snap(y_mirror + PITCH)
+    for index, key, y in ((0, "mirror", y_mirror), (1, "tail", y_tail_high), (2, "first", y_first),
+                          (3, "tail", y_tail_high), (4, "mirror", y_mirror)):
+        plan.strip(pair, index, key, y)
+
+    # MIRROR LOAD, D A B B A D with A on XM3 and B on XM4, and the second stage beside it
+    y_load = snap(pair.top + 3.3)
+    load_width = Row.width(load_l, 4)
+    load_dummy_width = Row.width(load_l, 1)
+    x_load = snap(centre - load_width / 2)
+    load = Row(draw, "pmosHV", x_load, y_load, load_w, load_l, 4)
+    load_dummies = [
+        Row(draw, "pmosHV", x_load - DUMMY_GAP - load_dummy_width, y_load, load_w, load_l, 1),
+        Row(draw, "pmosHV", load.right + DUMMY_GAP, y_load, load_w, load_l, 1),
+    ]
+    x_well_tap = snap(load_dummies[1].right + NWELL_OVER + 0.4)
+    x_second = snap(x_well_tap + RING + 0.4 + NWELL_OVER)
+    second = Row(draw, "pmosHV", x_second, y_load, second_w, second_l, second_ng)
+    load_top = max(load.top, second.top)
+
+    y_load_contact = plan.gate_bar(load, True, 0.78, (0, 3))
+    for index in (0, 3):
+        x = load.gate(index)
+        plan.box("Metal1", x - STUB / 2, y_mirror, x + STUB / 2, y_load_contact)
+        plan.via12(x, y_mirror)
+        plan.track("mirror", y_mirror, x)
+    plan.gate_bar(second, True, 0.78, range(second_ng))
+    for index in range(second_ng):
+        x = second.gate(index)
+        plan.box("Metal1", x - STUB / 2, y_first, x + STUB / 2, y_load_contact)
+        plan.via12(x, y_first)
+        plan.track("first", y_first, x)
+
+    # LOAD TO RAIL CHANNEL
+    y_mirror_top = snap(load_top + 0.8)
+    y_first_top = snap(y_mirror_top + PITCH)
+    y_out_top = snap(y_first_top + PITCH)
+    y_rail = snap(load_top + 2.7)
+    for index, key, y in ((0, "mirror_top", y_mirror_top), (2, "first_top", y_first_top), (4, "mirror_top", y_mirror_top)):
+        plan.strip(load, index, key, y)
+    for index in (1, 3):
+        plan.strip_to(load, index, y_rail + 0.5)
+    for index in range(second_ng + 1):
+        if index % 2:
+            plan.strip(second, index, "out_top", y_out_top)
+        else:
+            plan.strip_to(second, index, y_rail + 0.5)
+    for dummy in load_dummies:
+        plan.dummy_tie(dummy, dummy.top + 0.6, y_rail + 0.5)
+
+    # WELL
+    well_left = load_dummies[0].x - NWELL_OVER
+    well_right = second.right + NWELL_OVER
+    well_top = snap(y_rail + RING + 0.3)
+    plan.box("NWell", well_left, y_load - NWELL_OVER, well_right, well_top)
+    plan.box("ThickGateOx", well_left, y_load - NWELL_OVER, load_dummies[1].right + NWELL_OVER, load.top + NWELL_OVER)
+    plan.ntap(well_left + 0.3, y_rail, well_right - 0.3, y_rail + RING)
+    plan.ntap(x_well_tap, y_load, x_well_tap + RING, y_rail - TAP_GAP)
+    plan.box("Metal1", x_well_tap + 0.08, y_rail - TAP_GAP - 0.5, x_well_tap + RING - 0.08, y_rail + 0.5)
+
+    # TRUNKS IN THE COLUMN
+    x_out = snap(second.right + 1.0)
+    plan.trunk(snap(x_left + 1.0), "vbn_low", "vbn")
+    plan.trunk(centre, "tail_low", "tail")
+    plan.trunk(snap(centre - 2.0), "mirror", "mirror_top")
+    plan.trunk(snap(centre + 2.0), "first", "first_top")
+    plan.trunk(x_out, "out_low", "out_top")
+
+    # NULLING RESISTOR
+    # The bar is drawn as straight series pieces hanging from the rail channel, joined at alternate
+    # ends, so that both heads meet the tracks at the top. LVS merges the pieces again.
+    bar = snap(rz_l / rz_bars)
+    bar_pitch = snap(rz_w + 1.0)
+    x_rz = snap(max(x_out, tail.right) + 1.5)
+    bar_top = snap(y_first_top - 0.28)
+    bar_bottom = snap(bar_top - bar)
+    for index in range(rz_bars):
+        draw.device("rppd", snap(x_rz + index * bar_pitch), bar_bottom, w=f"{rz_w:g}u", l=f"{bar:g}u", b=0)
+    for index in range(rz_bars - 1):
+        x1 = snap(x_rz + index * bar_pitch + 0.02)
+        x2 = snap(x_rz + (index + 1) * bar_pitch + rz_w - 0.02)
+        if index % 2 == 0:
+            plan.box("Metal1", x1, bar_bottom - 0.43, x2, bar_bottom - 0.13)
+        else:
+            plan.box("Metal1", x1, bar_top + 0.13, x2, bar_top + 0.43)
+    y_head = snap(bar_top + 0.28)
+    plan.via12(x_rz + rz_w / 2, y_head)
+    plan.extend("first_top", snap(x_rz + rz_w / 2))
+    x_last = snap(x_rz + (rz_bars - 1) * bar_pitch)
+
+    # MILLER CAPACITOR, bottom plate on the sink's output track, top plate to the resistor
+    x_zero = snap(x_last + rz_w + 1.5)
+    plan.box("Metal1", x_last + 0.02, y_head - 0.15, x_zero + 0.35, y_head + 0.15)
+    draw.via("Metal1", "TopMetal1", x_zero, y_head, columns=2, rows=2)
+    plate_left = snap(x_zero + 0.35 + 1.0)
+    x_cc = snap(plate_left + 0.6)
+    y_cc = snap(tie_a + RING + 1.1)
+    draw.device("cmim", x_cc, y_cc, w=f"{cc:g}u", l=f"{cc:g}u")
+    x_stack = snap(plate_left + 1.0)
+    draw.via("Metal2", "Metal5", x_stack, y_out_low, columns=2, rows=1)
+    for metal in ("Metal3", "Metal4"):
+        plan.box(metal, x_stack - 0.35, y_out_low - 0.35, x_stack + 0.35, y_out_low + 0.35)
+    plan.extend("out_low", x_stack)
+    plan.box("Metal5", x_stack - 0.5, y_out_low - 0.35, x_stack + 0.5, y_cc - 0.3)
+    plate_top = snap(y_cc + cc + 0.03)
+    if y_head - 0.82 >= y_cc + 0.5 and y_head + 0.82 <= plate_top:
+        plan.box("TopMetal1", x_zero, y_head - 0.82, x_cc + 1.0, y_head + 0.82)
+    else:
+        plan.box("TopMetal1", x_zero - 0.82, plate_top - 1.64, x_zero + 0.82, y_head + 0.82)
+        plan.box("TopMetal1", x_zero - 0.82, plate_top - 1.64, x_cc + 1.0, plate_top)
+
+    # RING
+    # Abutted tie PCells put their end contacts under Cnt.b, so the strips keep a gap under shared pSD
+    # and are joined in Metal1.
+    width = snap(max(sink.right, x_cc + cc + 0.6) + TGO_X + 0.5 + RING)
+    height = snap(max(well_top + 0.5, y_cc + cc + 0.6 + 0.5) + RING)
+    plan.ptap(0, 0, width, RING)
+    plan.ptap(0, height - RING, width, height)
+    for x in (0, width - RING):
+        plan.ptap(x, RING + TAP_GAP, x + RING, height - RING - TAP_GAP)
+        plan.box("pSD", x - 0.03, RING, x + RING + 0.03, RING + TAP_GAP)
+        plan.box("pSD", x - 0.03, height - RING - TAP_GAP, x + RING + 0.03, height - RING)
+        plan.box("Metal1", x + 0.08, 0.08, x + RING - 0.08, RING + TAP_GAP + 0.5)
+        plan.box("Metal1", x + 0.08, height - RING - TAP_GAP - 0.5, x + RING - 0.08, height - 0.08)
+    for y, right in ((tie_a, width - RING), (tie_b, tail.right + 1.0)):
+        plan.ptap(RING + TAP_GAP, y, right - TAP_GAP, y + RING)
+        plan.box("pSD", RING, y - 0.03, RING + TAP_GAP, y + RING + 0.03)
+        plan.box("Metal1", 0.08, y + 0.08, RING + TAP_GAP + 0.5, y + RING - 0.08)
+    plan.box("pSD", width - RING - TAP_GAP, tie_a - 0.03, width - RING, tie_a + RING + 0.03)
+    plan.box("Metal1", width - RING - TAP_GAP - 0.5, tie_a + 0.08, width - 0.08, tie_a + RING - 0.08)
+
+    # PORTS AND LABELS
+    for key in ("vbn", "inn", "inp"):
+        plan.extend(key, 0.2)
+    plan.extend("out_low", width - 0.2)
+    x_vdd = snap(well_left + 1.5)
+    for offset in (0.0, 0.6):
+        plan.via12(x_vdd + offset, y_rail + RING / 2)
+    plan.box("Metal2", x_vdd - 0.25, y_rail + 0.2, x_vdd + 0.85, height)
+    plan.draw_tracks()
+    draw.label("Metal2", "vbn", 0.3, y_vbn)
+    draw.label("Metal2", "inn", 0.3, y_inn)
+    draw.label("Metal2", "inp", 0.3, y_inp)
+    draw.label("Metal2", "out", snap(width - 0.3), y_out_low)
+    draw.label("Metal2", "vdd", snap(x_vdd + 0.3), snap(height - 0.3))
+    draw.label("Metal1", "vss", 0.5, 0.5)
+    draw.label("Metal2", "tail", centre, y_tail_high)
+    draw.label("Metal2", mirror, snap(centre - 2.0), y_mirror_top)
+    draw.label("Metal2", first, snap(centre + 2.0), y_first_top)
+    draw.label("TopMetal1", zero, x_zero, y_head)
+    return draw
+
+
+def ota():
+    return floorplan(OTA)
+
+
+def buffer():
+    return floorplan(BUFFER)

@@ -4,6 +4,8 @@
 * RESISTOR UNITS
 * Every unit is four equal straight bars in series, each its own instance so that it draws
 * its own mismatch. A unit holds about 600 um2 of rhigh for the gain-8 ratio spread.
+* The drawn array adds a dummy bar at each end with both heads on VSS, which LVS drops
+* as a shorted device, so the dummies are not repeated here.
 XR1a foot u1a vss rhigh w=2.3u l=66.2u b=0 ; unit 1, 150 um2 a bar for matching
 XR1b u1a u1b vss rhigh w=2.3u l=66.2u b=0 ; unit 1, 150 um2 a bar for matching
 XR1c u1b u1c vss rhigh w=2.3u l=66.2u b=0 ; unit 1, 150 um2 a bar for matching
@@ -50,7 +52,8 @@ XR8d u8c top vss rhigh w=2.3u l=66.2u b=0 ; unit 8, 150 um2 a bar for matching
 * The shunts grow towards the top so that each also carries the substrate current of the
 * nodes below it: a shunt equals the one below plus k times the grounded load of node k,
 * counted from the foot. About 0, 50 and 100 fF are allowed for the OTA input at t1, t2
-* and t4, a compromise between the gains.
+* and t4, a compromise between the gains. The layout takes these sides from its own table
+* (SHUNT_SIDES in layout/ladder.py), which must change with them.
 XC1 t1 foot cap_cmim w=12.86u l=12.86u ; 250 fF, holds the taps against the OTA input
 XC2 t2 t1 cap_cmim w=14.67u l=14.67u ; 325 fF, XC1 plus the load on t1
 XC3 t3 t2 cap_cmim w=19.56u l=19.56u ; 577 fF, adds the load on t2 twice
@@ -59,16 +62,6 @@ XC5 t5 t4 cap_cmim w=31.66u l=31.66u ; 1509 fF, adds the load on t4 and most of 
 XC6 t6 t5 cap_cmim w=35.55u l=35.55u ; 1901 fF, graded for the nodes below
 XC7 t7 t6 cap_cmim w=39.81u l=39.81u ; 2384 fF, graded for the nodes below
 XC8 top t7 cap_cmim w=44.42u l=44.42u ; 2967 fF, graded for the nodes below
-
-* WIRE-LOAD ESTIMATES
-* Metal5 bottom plates to substrate at 7 aF/um2, removed when the block is drawn
-Cplate2 t1 vss 2.0f ; wire-load estimate, plate of XC2
-Cplate3 t2 vss 2.7f ; wire-load estimate, plate of XC3
-Cplate4 t3 vss 3.7f ; wire-load estimate, plate of XC4
-Cplate5 t4 vss 7.0f ; wire-load estimate, plate of XC5
-Cplate6 t5 vss 8.8f ; wire-load estimate, plate of XC6
-Cplate7 t6 vss 11.1f ; wire-load estimate, plate of XC7
-Cplate8 t7 vss 13.8f ; wire-load estimate, plate of XC8
 
 * FIRST LEVEL
 XNtop top g0b pa vss sg13_hv_nmos w=1u l=0.45u ng=1 ; 1u is about 3 kOhm below 1.5 V, pole far above the loop

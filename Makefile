@@ -43,11 +43,12 @@ $(VENV)/installed: requirements.txt
 	$(PY) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# doc/function_tt.png and doc/loop_tt.png from fresh tt runs
-plots: setup
+# main curves from fresh tt runs, and a picture of each drawn cell
+plots: setup gds
 	$(SIGNOFF) sim signoff/artpga.toml function --corner tt
 	$(SIGNOFF) sim signoff/artpga.toml loop --corner tt
 	$(PY) doc/plot_curves.py
+	$(PY) doc/plot_layout.py
 
 signoff:
 	@for config in $(CONFIGS); do \

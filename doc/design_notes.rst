@@ -165,3 +165,88 @@ ratio spreads the same, 0.586%. The 40-sample figure was sampling error (its sig
 has about 11% standard error). The units therefore stay at four bars of
 2.3 by 66.2 um (609 um2 a unit). The same run puts the offset's three sigma at
 5.9 mV about a mean of -0.06 mV.
+
+Drawing the OTA and the buffer
+------------------------------
+
+Both amplifiers come from one floorplan in layout/amplifier.py. The sink row sets
+the width (twenty 2u/4u fingers, 88 um), the input pair and the mirror load are each
+a D A B B A D row, and the nulling resistor and the MIM sit to the right. The mirror
+loads became two fingers each for their rows. Failures met on the way:
+
+- M3.d and M4.d (minimum area) at the via stack from Metal2 to Metal5 on OUT. The
+  kit's stack draws pads too small for the intermediate metals, so 0.7 um pads of
+  Metal3 and Metal4 were added.
+- Cnt.b where two tie PCells touched (ring corners, and the well tie against the VDD
+  rail). Their end contacts came 0.15 um apart. The strips now keep a 0.4 um Activ
+  gap under one pSD and are joined in Metal1.
+- M1.b notches at the same joints, because the joining Metal1 stopped short of the
+  PCells' own. The joints now overlap both strips.
+- Magic extracts each rppd bar body as a floating net with 2.6 to 4.2 fF to VSS. It
+  does nothing electrically but adds about 8 fF (OTA) and 11 fF (buffer) to the
+  wiring figure.
+
+The extracted nodes carry more than the 5 fF a node that the schematic estimated
+(OTA: first stage 24 fF, mirror 17 fF, output 43 fF; buffer: 11, 12 and 25 fF), yet
+the block figures barely move: OTA 1.570 MHz and 71.6 deg against 1.574 MHz and
+71.6 deg on the schematic, buffer 16.5 MHz and 83.8 deg against 16.5 MHz and
+83.0 deg (ota_open and buffer_open, tt).
+
+Drawing the ladder
+------------------
+
+The bars stand in one row of 34 at a 3.3 um pitch, ordered x C B A C C A B C, sixteen
+bars of units 5 to 8, C B A C C A B C x (x a dummy on VSS), so every section has its
+centroid at the array centre and the only long crossings are on junctions 2, 6 and
+12. The MIMs sit in three rows below the array. Failures met on the way:
+
+- TM1.b at seven places and five MIMs shorted in LVS. Each bar of metal was drawn
+  half its width past its end points, so the TopMetal1 bridge from one MIM reached
+  the top plate of the MIM that it left. Bars now end at their end points.
+- Shunts 5% larger (about what a regrading would need) pushed XC7 off the drop of
+  t6. The gap between XC8 and XC7 is now centred between the drops of t7 and t6, and
+  XC8 grows to the left, moving the array to the right.
+- TM1.b with shunts 1.2 times larger. The kit's cmim ends its top plate from 0.4 um
+  inside to 0.055 um outside the MIM, depending on its size. Bridges start 2.2 um
+  from the MIM, and the MIMs stand 5 um apart.
+- V2.b with shunts 1.2 times larger, where the t1 bus via landed 0.2 um from its
+  drop via. The bus now sits on the drop or at least 1 um past it.
+- Neighbouring tracks below the array coupled t1 to t4 (8.8 fF) and t4 to the top
+  (5.5 fF), which loads FB with the difference of their signals. The tracks are now
+  ordered by junction at a 1.2 um pitch, which took the weighted coupling from 18.8
+  to 12.1 fF.
+
+The layout stays DRC clean with every shunt side scaled from 0.7 to 1.3 times, so a
+regrading needs only the side table and the schematic.
+
+Load of the drawn ladder on FB
+------------------------------
+
+Above the ladder's RC corner the graded shunts hold bar junction p at p/32 of FB,
+so a capacitance C_p there loads FB by (p/32) C_p. For the extracted ladder the sum
+of (p/32) C_p over the 32 junctions is 95.4 fF, and the couplings between
+junctions, weighted by the difference of their p, add 12.1 fF. A current drawn at
+junction p divides again between the stacks above and below it, so the (p/32)^2
+weighting is closer to what FB sees: 63.3 fF plus 3.7 fF of couplings, 67 fF,
+against 69 fF measured (ctop_g1_2m_ff 544.4 fF extracted, 475.2 fF on the schematic
+without its plate estimates, ladder_block at tt). The budget was 150 fF.
+
+The extracted ladder holds its high-frequency ratio within 9.5% of the DC ratio at
+every tap, corner and crossing (gain 2 at ff_cold is the worst, gain 8 stays within
+5.4%), against the 20% budget. The shunts therefore keep their schematic grading.
+
+Own rule measurements
+---------------------
+
+- A space check of each metal against its own wide part found no pair between two
+  wide lines, because a wide edge lies on its own metal's edge and shields it from
+  the far side. The script now checks the whole layer and keeps the pairs with an
+  edge on a wide edge over more than the run.
+- A place was at first a facing pair within twice the rule. The drawn amplifiers had
+  none in any class, so their spacing row had no figure. A place is now a pair within
+  ten times the rule, which reads the amplifiers' closest wide Metal1 pair at
+  0.48 um (margin 0.26 um).
+- signoff judges a command bench only when it reads the netlist of the cell that it
+  measures. The rule script reads $SIGNOFF_NETLIST and fails when it holds no
+  subcircuit named as the GDS's top cell, so a row can't be met by another cell's
+  layout.

@@ -6,10 +6,12 @@ plan alone, by working concrete cases through it. A second set of cases came fro
 later reading of the plan (R9 and R10). After the first circuits the plan changed
 (graded shunts on every ladder unit, the buffer's compensation, the built unity-gain
 frequencies, three output levels in the benches, rshunt), and the changed plan was
-reviewed again in the same way (R11 to R15). Each row below gives the failing case,
+reviewed again in the same way (R11 to R15). A review of the landed circuit and of
+the plan for the drawn core gave R16 to R25. Each row below gives the failing case,
 its severity, the fix or the reason for none, the test or run that covers it, and
 the result so far. Results name the bench and corner that gave them, from ``signoff
-run signoff/artpga.toml`` on the schematic netlists.
+run signoff/artpga.toml`` on the schematic netlists up to R15 unless a row says
+otherwise, and with the OTA, buffer and ladder extracted from R16 on.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +31,10 @@ run signoff/artpga.toml`` on the schematic netlists.
        crossover or more.
      - loop: pm_deg and buffer_lag_deg at every corner
      - Buffer crosses at 8.2 to 11.5 times the loop crossover (buffer_loop at
-       1.3 and 2.0 V against loop), under the budget's 8.5 at VOUT = 1.3 V. The
-       lag that counts is 6.8 deg or less at the four corners and 7.0 deg or less
-       at the crossings. Loop margin 65.0 deg or more at the four corners and
-       58.5 deg or more at the crossings.
+       1.3 and 2.0 V against loop, schematic), under the budget's 8.5 at VOUT =
+       1.3 V. Extracted cells: the lag that counts is 6.9 deg or less at the five
+       corners and the crossings, and the loop keeps 58.7 deg or more at the five
+       corners (ss_bcs_hot, IREF 0.85 uA) and 59.0 deg or more at the crossings.
    * - R2
      - ss_cold, model fitted at gain 1 and closed with 1/8 misses the ladder's
        feedback pole and reads the gain-8 bandwidth 10 to 12% low.
@@ -47,10 +49,10 @@ run signoff/artpga.toml`` on the schematic netlists.
      - Units of about 600 um2 (four bars of 150 um2). The offset bench prints the
        gain-8 error of each sample.
      - offset: gain_error_g8_sample_pct over 40 samples, three sigma 0.6% or less
-     - 0.66% at three sigma, ladder ratio alone 0.66% (offset, tt), against the
-       0.6% budget. A pair of bars spreads as 5.5% um over the root of the area,
-       not 5%. The nominal error is 0.01%, so nominal plus three sigma is 0.67%
-       against 1%. Open until the drawn ladder's ratio is known.
+     - 0.66% at three sigma over 40 samples at tt, against the 0.6% budget. Over
+       300 samples the three sigma is 0.585% (R20), so the budget holds and the
+       units stay at 609 um2. On the extracted ladder the 40-sample spread is
+       0.49% or less at the five corners.
    * - R4
      - ss_cold, gain 2. The ladder's own capacitance and the tap load put a pole
        near the gain-2 crossover, about 50 deg of margin.
@@ -58,9 +60,9 @@ run signoff/artpga.toml`` on the schematic netlists.
      - MIM shunts keep the divider flat. Section shunts failed (gain-2 tap 42% low
        at 3 MHz), so every unit has its own graded shunt.
      - loop: pm_g2_deg, pm_g4_deg, pm_g8_deg at ss_cold and ff_cold
-     - 76.5 deg or more at gains 2 to 8 at the four corners, 73.1 deg or more at
-       the crossings, fast transistors with slow passives included (loop with
-       benches/crossings.toml).
+     - Extracted cells: 71.7 deg or more at gains 2 to 8 at the five corners,
+       71.8 deg or more at the crossings, fast transistors with slow passives
+       included (loop with benches/crossings.toml).
    * - R5
      - ss_hot, gain 8, IREF 15% low. 112.5 kHz planned left 12.5% against
        100 kHz.
@@ -68,8 +70,9 @@ run signoff/artpga.toml`` on the schematic netlists.
      - OTA sized for 1.0 MHz or more at ss_hot with IREF at 0.85 uA.
      - closed_loop with IREF at 0.85 uA at every corner (own row
        bandwidth_g8_iref_khz)
-     - OTA alone 1.08 MHz at ss_hot and 0.85 uA (ota_open). Gain-8 bandwidth
-       153 kHz at ss_hot and 1 uA, 135 kHz with IREF at 0.85 uA (closed_loop).
+     - OTA alone 1.08 MHz at ss_hot and 0.85 uA (ota_open, schematic). Extracted
+       cells: gain-8 bandwidth 158 kHz at ss_hot and 1 uA, 139 kHz with IREF at
+       0.85 uA (closed_loop).
    * - R6
      - A buffer_loop bench built from the top wiring reads the nested pair, not the
        buffer.
@@ -77,7 +80,8 @@ run signoff/artpga.toml`` on the schematic netlists.
      - Buffer input from a bench source, OTA kept only as a load, code 00.
      - buffer_loop: dc_gain_db equals the buffer's own gain
      - 76.5 to 79.7 dB, the buffer's own 76.6 to 80.0 dB (buffer_open, before
-       the Miller capacitor grew to 0.29 pF, which leaves the DC gain alone).
+       the Miller capacitor grew to 0.29 pF, which leaves the DC gain alone). The
+       bench changed again with R17.
    * - R7
      - ff, 3.0 V, 85 C, bcs. The ladder draws 1.53 uA from VREF against 1.2 uA in
        the pin table.
@@ -85,14 +89,16 @@ run signoff/artpga.toml`` on the schematic netlists.
      - Pin table states up to 1.6 uA.
      - supply: vref_current_ua, and the crossing run
      - 1.00 uA at tt, 1.53 uA at ff transistors, bcs passives, 85 C and 3.0 V
-       (supply with benches/crossings.toml).
+       (supply with benches/crossings.toml, extracted cells).
    * - R8
      - tt offset. A pair differs by the root of two times the kit's threshold
        spread, so the budget is about 9 mV, not 7 mV.
      - minor
      - Input pair of 40 um2 a side, 9 mV budgeted against 12 mV.
      - offset_g8_mv, 40 samples at tt
-     - Mean 0.3 mV, three sigma 6.9 mV, row 7.3 mV against 12 mV (offset, tt).
+     - Row 6.5 mV against 12 mV at tt, 6.6 mV or less at the five corners
+       (offset, 40 samples, extracted cells). Three sigma 5.9 mV over 300
+       samples at tt (schematic).
    * - R9
      - Every corner, VOUT at 1.3 or 2.6 V. Only the supply bench set an end of the
        output range, so an output stage or a buffer short of margin at 1.3 V
@@ -135,7 +141,8 @@ run signoff/artpga.toml`` on the schematic netlists.
      - buffer_loop at the crossings with IREF 0.85 and 1.2 uA, outside CI, and
        at the four corners with both currents (own row buffer_pm_iref_deg)
      - 53.3 deg before the fix, 60.9 deg after (buffer_loop, ss_bcs_hot,
-       0.85 uA). 67.4 deg or more at the four corners. Lag 7.0 deg or less.
+       0.85 uA, schematic). The case is now the corner ss_bcs_hot, where the
+       extracted cells keep 66.9 deg with IREF at 0.85 uA (R19, R22).
    * - R13
      - rshunt = 1e12 lets a floating gate (a misspelled gate net in the tree)
        solve silently at 0 V, and every binding row still passes.
@@ -161,5 +168,110 @@ run signoff/artpga.toml`` on the schematic netlists.
      - minor
      - The rule as used is stated in the ladder cell.
      - ladder_block at every corner and crossing
-     - Worst high-frequency ratio error 11.5% at the four corners, 11.5% at the
-       crossings (gain 8, 1.4 MHz).
+     - Worst high-frequency ratio error 11.5% at the four corners and the
+       crossings (gain 8, 1.4 MHz, schematic). The extracted ladder stays within
+       9.5% at every tap, corner and crossing (R21).
+   * - R16
+     - loop, buffer_loop and feedthrough rebuilt the top's wiring by hand, so an
+       edit to the top never reached the stability rows.
+     - medium
+     - A core cell artpga_core holds the four blocks and the wire loads, with the
+       tap, INN, FB and the buffer's INN as ports, and the top artpga joins them.
+       Every bench includes spice/artpga.spice and breaks its loop on the core.
+     - swapped_g0_top (planted in the core's wiring), every bench
+     - Every bench includes the top file. The planted fault still fails
+       function_tt (faults check of signoff/artpga.toml).
+   * - R17
+     - buffer_loop at tt. The OTA ran open-loop as a load, its output at VDD - 75 mV
+       with its output PMOS in triode, so the buffer's source and load were not
+       the real ones. buffer_open's ladder estimate (0.30 pF) was stale.
+     - low
+     - The main loop is closed at DC only (1e15 H from the tap to INN, INN held
+       at AC ground), and the OTA input is put back on the tap as the capacitor
+       measured at INN in the same run. buffer_open loads the buffer with the
+       ladder cell itself and 65 fF on the tap.
+     - buffer_loop at 1.3, 2.0 and 2.6 V, buffer_open
+     - Margin 69.5 deg or more at the five corners, always lowest at 1.3 V
+       (extracted cells). The low-frequency loop gain is flat from 0.1 to 100 Hz
+       (79.1 dB at tt and 1.3 V); a 1 GH inductor had rung near 1 Hz.
+   * - R18
+     - Mismatch ran at tt alone, and the gated gain-error row judged the nominal
+       ladder (0.007%), not the spread of an untrimmed part (0.66% at three sigma).
+     - medium
+     - Own rows offset_g8_corners_mv and gain_error_g8_sample_pct, 40 fixed-seed
+       samples, three sigma about the mean, at all five corners.
+     - offset at every corner
+     - Offset 6.6 mV or less, gain-8 error of the samples 0.49% or less at the
+       five corners (extracted cells).
+   * - R19
+     - The crossing of ss transistors with bcs passives at 85 C and 3.0 V, where
+       the buffer had lost its margin (R12), was run only once outside CI.
+     - medium
+     - It is the fifth corner ss_bcs_hot of signoff/artpga.toml.
+     - every row at ss_bcs_hot
+     - It is the worst corner of the loop's DC gain and margin (95.8 dB,
+       59.9 deg) and of the buffer's margin (69.5 deg), all met.
+   * - R20
+     - The unit area rested on 40 samples, whose sigma has about 11% standard
+       error. The 40-sample spread of the gain-8 error (0.66%) read over the 0.6%
+       budget.
+     - low
+     - One 300-sample run before the drawn unit size was fixed.
+     - offset at tt with 300 samples, outside CI
+     - Three sigma 0.585% about a mean of 0.020% on the schematic ladder, so the
+       609 um2 units were kept (R3 closed).
+   * - R21
+     - ss_cold. The taps and tree nodes carried no wire load. 25 fF on each moves
+       the gain-8 ratio at 1.4 MHz from -2.6% to -15.2% against the 20% budget.
+     - medium
+     - Shunts to be graded again to the extracted tap loads, only as far as the
+       budget needs, with the tree beside the taps.
+     - ladder_block on the extracted ladder at the five corners and the
+       crossings, and the ladder's own configuration
+     - The extracted taps carry 21 to 25 fF and the tree nodes about 1 fF. The
+       ratio at 1.4 MHz stays within 9.5% of its DC value at every tap, corner and
+       crossing (-5.4% or less at gain 8), so the grading was kept.
+   * - R22
+     - ss_bcs_hot, IREF 0.85 uA, VOUT 1.3 V. The drawn ladder adds 100 to 145 fF
+       on FB, and at about 0.04 deg a fF the buffer falls near 55 deg.
+     - high
+     - Before drawing, buffer_loop with 150 fF more on FB: 55.9 deg, so the
+       buffer's second stage went from 4 to 5 uA (61.9 deg with the 150 fF).
+       Compact t4-to-top section and end dummies on VSS in the drawing.
+     - buffer_pm_deg and buffer_pm_iref_deg on the extracted ladder at
+       ss_bcs_hot
+     - The drawn ladder adds 69 fF on FB (ladder_block, tt). Buffer margin 66.9
+       deg at ss_bcs_hot with IREF at 0.85 uA on the extracted cells.
+   * - R23
+     - Own LU.b and spacing scripts. Reading nSD outside NWell as N+ puts the
+       middle of each rhigh bar about 34 um from a tie. A missing TopMetal2 would
+       fail every cell. The kit's deck flags only N+ with no part within 20 um.
+     - medium
+     - N+ is Activ not under pSD and outside NWell. Every part must lie within
+       20 um. Each spacing class prints its margin and number of places, and a
+       class with none says so. Activ, pSD, NWell and Metal1 must be present.
+     - tests/test_rules.py (boxes at 19 and 21 um, the 15-to-30 um strip, a
+       diagonal box, rhigh bars alone, spacings either side of each rule, a
+       missing layer, an unreadable file)
+     - 44 tests pass. The drawn cells read 4.6 to 14.0 um and a spacing margin
+       of 0.16 um or more. A place was first a pair within twice the rule, which
+       found none in the amplifiers, so it is now a pair within ten times the
+       rule.
+   * - R24
+     - The planted layout fault patches the script, but the build folder keeps the
+       clean GDS, so no item moves.
+     - medium
+     - The fault ladder_strap_one_bar_off rebuilds the GDS (make gds) and must
+       fail lvs of the ladder's configuration.
+     - faults check of signoff/artpga_ladder.toml
+     - The patched script takes t1 from a head of t3, and lvs fails.
+   * - R25
+     - MIM plates over rhigh bodies couple unseen, because the extraction leaves
+       resistor bodies out of the parasitic capacitance (about 17 fF from a 45 um
+       plate, 8 points of the gain-8 ratio at 1.4 MHz at ss_cold).
+     - medium
+     - No metal or MIM over a bar body except the head straps. The MIMs sit in
+       three rows below the array, 5 um apart, so their Metal5 plates stay 3.8 um
+       apart.
+     - own figure of metal over rhigh bodies in the ladder's configuration
+     - 0 um2.

@@ -4,7 +4,7 @@ artpga is a low-power programmable-gain amplifier for the telemetry channel of a
 power-management chip. It scales a divided-down rail or battery voltage, taken
 against a 1.3 V reference, by 1, 2, 4 or 8 into the 2 pF sampling capacitor of the
 chip's ADC. It is built from sg13_hv devices of IHP SG13G2 on the 3.3 V rail (3.0
-to 3.6 V, -40 to 85 C) and draws 15.7 uA at typical, including its 1 uA reference
+to 3.6 V, -40 to 85 C) and draws 16.7 uA at typical, including its 1 uA reference
 current. The IP has no logic and no trim.
 
 The feedback is buffered. A unity-gain buffer copies the output to the top of the
@@ -44,73 +44,104 @@ impedance instead of reaching the output.
 | Cell | File | Content |
 |---|---|---|
 | artpga_bias | spice/artpga_bias.spice | NMOS reference diode of four unit fingers, rhigh and MIM filter on VBN |
-| artpga_ota | spice/artpga_ota.spice | two-stage Miller OTA, NMOS pair of 40 um2 a side, 2 uA and 5 uA, 2.3 pF with 11.6 kOhm nulling |
-| artpga_buffer | spice/artpga_buffer.spice | smaller two-stage Miller amplifier in unity gain, 2 uA and 4 uA, 0.29 pF with 41 kOhm nulling |
-| artpga_ladder | spice/artpga_ladder.spice | eight rhigh units of four bars, a graded MIM shunt across each unit, six CMOS transmission gates |
-| artpga | spice/artpga.spice | top cell wiring the four blocks, with estimated wire loads |
+| artpga_ota | spice/artpga_ota.spice, layout/amplifier.py | two-stage Miller OTA, NMOS pair of 40 um2 a side, 2 uA and 5 uA, 2.3 pF with 11.6 kOhm nulling; drawn, 91.7 by 48.3 um |
+| artpga_buffer | spice/artpga_buffer.spice, layout/amplifier.py | smaller two-stage Miller amplifier in unity gain, 2 uA and 5 uA, 0.29 pF with 41 kOhm nulling; drawn, 91.7 by 41.9 um |
+| artpga_ladder | spice/artpga_ladder.spice, layout/ladder.py | eight rhigh units of four bars, a graded MIM shunt across each unit, six CMOS transmission gates; drawn, 141.8 by 198.6 um |
+| artpga_core, artpga | spice/artpga.spice | the core wires the four blocks with estimated wire loads and keeps the two feedback joints as ports, which the loop benches break; the top joins them |
 
 Every NMOS current source is a multiple of the bias diode's 2u/4u finger (0.25 uA).
 
 ## Results
 
-The table holds the specification's rows from `signoff run signoff/artpga.toml`
-on the schematic netlists at the four locked corners, with the offset over 40
-fixed-seed mismatch samples at tt. Each figure is the worst over the output
-levels that its bench runs (VOUT at 1.3, 2.0 and 2.6 V, or both ends of each
-gain's input range). Nothing is drawn yet, so no figure is extracted.
+The OTA, the buffer and the ladder are drawn (layout/), and every row below
+simulates their extracted netlists, with the bias cell and the top's wire loads
+still schematic. signoff therefore labels these figures "on the schematic", and
+the view column says which cells were extracted. The figures come from `signoff
+run signoff/artpga.toml` at the five corners (the four locked ones and
+ss_bcs_hot). Each is the worst over the output levels that its bench runs (VOUT
+at 1.3, 2.0 and 2.6 V, or both ends of each gain's input range), and over the
+corners where the worst corner is named.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Settled gain error, worst gain (%) | at most 1 | 0.011 | 0.010 | 0.013 | 0.010 | met, schematic |
-| Loop DC gain, gain 1 (dB) | at least 66 | 98.4 | 96.5 | 95.7 | 99.8 | met, schematic |
-| Loop phase margin, gain 1 (deg) | at least 55 | 65.4 | 71.6 | 65.9 | 65.0 | met, schematic |
-| Buffer phase margin (deg) | at least 55 | 71.8 | 78.0 | 74.8 | 67.4 | met, schematic |
-| Gain-8 bandwidth (kHz) | at least 100 | 200 | 194 | 153 | 276 | met, schematic |
-| Gain error at gain 8 (%) | within 1 | 0.007 | 0.006 | 0.009 | 0.007 | met, schematic |
-| Offset at gain 8, mean and three sigma (mV) | within 12 | -6.6 to 7.3 | | | | met, schematic |
-| PSRR at 1 kHz, gain 1 (dB) | at least 45 | 65.1 | 65.4 | 62.9 | 67.6 | met, schematic |
-| Supply current (uA) | at most 20 | 15.7 | | | | met, schematic |
-| Model gain-8 bandwidth (%) | within 10 | | | | | not built |
-| Feedthrough at ten times crossover (dB, stretch) | at most -30 | -28.1 | -24.9 | -27.5 | -28.4 | missed, schematic |
-| Input noise at 10 kHz (nV/rtHz, stretch) | at most 200 | 113 | 100 | 132 | 92 | met, schematic |
+| Row | Limit | Worst | Corner | View | Status |
+|---|---|---|---|---|---|
+| Settled gain error, worst gain, typical (%) | at most 1 | 0.010 | tt | extracted cells | met |
+| Settled gain error, worst gain (%) | at most 1 | 0.015 | ss_bcs_hot | extracted cells | met |
+| Loop DC gain, gain 1 (dB) | at least 66 | 95.8 | ss_bcs_hot | extracted cells | met |
+| Loop phase margin, gain 1 (deg) | at least 55 | 59.9 | ss_bcs_hot | extracted cells | met |
+| Buffer phase margin (deg) | at least 55 | 69.5 | ss_bcs_hot | extracted cells | met |
+| Gain-8 bandwidth (kHz) | at least 100 | 158 | ss_hot | extracted cells | met |
+| Gain error at gain 8 (%) | within 1 | 0.010 | ss_bcs_hot | extracted cells | met |
+| Offset at gain 8, mean and three sigma, 40 samples (mV) | within 12 | 6.5 | tt | extracted cells | met |
+| PSRR at 1 kHz, gain 1 (dB) | at least 45 | 62.9 | ss_hot | extracted cells | met |
+| Supply current (uA) | at most 20 | 16.7 | tt | extracted cells | met |
+| Model gain-8 bandwidth (%) | within 10 | | | | not built |
+| Feedthrough at ten times crossover (dB, stretch) | at most -30 | -24.9 | ss_cold | extracted cells | missed |
+| Input noise at 10 kHz (nV/rtHz, stretch) | at most 200 | 132 | ss_hot | extracted cells | met |
 
-The project adds three rows of its own for the spread of IREF, which comes from the
-chip (same run).
+The project adds rows of its own for the spread of IREF, which comes from the chip,
+and for mismatch at every corner (same run).
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Loop phase margin, gain 1, IREF 0.85 and 1.2 uA (deg) | at least 55 | 63.4 | ff_cold, 0.85 uA |
-| Buffer phase margin, IREF 0.85 and 1.2 uA (deg) | at least 55 | 65.8 | ff_cold, 0.85 uA |
-| Gain-8 bandwidth, IREF 0.85 uA (kHz) | at least 100 | 135 | ss_hot |
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Loop phase margin, gain 1, IREF 0.85 and 1.2 uA (deg) | at least 55 | 58.7 | ss_bcs_hot, 0.85 uA | met |
+| Buffer phase margin, IREF 0.85 and 1.2 uA (deg) | at least 55 | 66.9 | ss_bcs_hot, 0.85 uA | met |
+| Gain-8 bandwidth, IREF 0.85 uA (kHz) | at least 100 | 139 | ss_hot | met |
+| Offset at gain 8, mean and three sigma, 40 samples at every corner (mV) | within 12 | 6.6 | ss_cold | met |
+| Gain-8 error of each sample, mean and three sigma, 40 samples at every corner (%) | within 1 | -0.49 | ss_cold | met |
+
+A run of 300 samples at tt on the schematic ladder puts the three-sigma spread of
+the gain-8 error at 0.585% about a mean of 0.020%, inside the 0.6% that the plan
+budgets, and the offset's three sigma at 5.9 mV (`signoff sim signoff/artpga.toml
+offset --corner tt --samples 300`).
 
 Every device of the OTA and the buffer stays in saturation at both ends of the
-output range at every corner. The least margin (|VDS| above VDSAT) is 263 mV, on
-the output PMOS of each amplifier at 2.6 V and ss_hot (operating_point bench, run
-with `make op CORNER=ss_hot`).
+output range at every corner. The least margin (|VDS| above VDSAT) is 262 mV, on
+the buffer's output PMOS at 2.6 V and ss_bcs_hot (operating_point bench on the
+schematic netlists, `make op CORNER=ss_bcs_hot`).
 
-The loop keeps 76.5 deg or more at gains 2 to 8 at every corner, and the buffer
-lags the output by 6.8 deg or less at the gain-1 crossover (loop bench). The gain-8
-error of each mismatch sample has a three-sigma spread of 0.66% at tt (offset
-bench, 40 samples), which is mostly the ladder's ratio.
+The loop keeps 71.7 deg or more at gains 2 to 8 at every corner, and the buffer
+lags the output by 6.9 deg or less at the gain-1 crossover (loop bench).
+
+### Drawn cells
+
+Each drawn cell has its own configuration of kind analog (signoff/artpga_ota.toml,
+artpga_buffer.toml and artpga_ladder.toml) at tt, ss_hot and ff_cold, with zero DRC
+errors and an LVS match, one row on the block alone, and the project's own
+measurements of two of the kit's rules (layout/rules.py): the largest distance from
+any part of an N+ area outside a well to a substrate tie (LU.b), the least space
+beside a wide line less its rule, and in the ladder the metal or MIM over the rhigh
+bodies. Each configuration ends in SIGNOFF PASS.
+
+| Cell | Block row | Limit | Worst (corner) | LU.b distance (um) | Wide-line spacing margin (um) | Metal over rhigh (um2) |
+|---|---|---|---|---|---|---|
+| artpga_ota | DC gain in unity feedback (dB) | at least 80 | 100.7 (ss_hot) | 12.0 | 0.26 | |
+| artpga_buffer | DC gain in unity feedback (dB) | at least 66 | 79.3 (ss_hot) | 14.0 | 0.26 | |
+| artpga_ladder | gain-8 ratio at 1.4 MHz against DC (%) | within 20 | -5.4 (ff_cold) | 4.6 | 0.16 | 0 |
+
+The drawn ladder puts 529 to 561 fF on FB at 2 MHz (ladder_block), 69 fF more than
+the schematic ladder at tt, against 150 fF budgeted. Its high-frequency ratio stays
+within 9.5% of the DC ratio at every tap and every corner and crossing, so the MIM
+shunts keep their schematic grading.
 
 ### Crossings
 
 The loop and block benches were also run once at corners that the sign-off corners
-do not hold (benches/crossings.toml, `make crossing BENCH=loop CORNER=ss_bcs_hot`):
-ff transistors at 85 C and 3.0 V with bcs passives, ff with wcs passives at -40 C
-and 3.6 V, ss with bcs passives at 85 C and at -40 C, and ss at -40 C and 3.6 V,
-each also with IREF at 0.85 and 1.2 uA where it matters. These runs are schematic
-and are not part of CI.
+do not hold (benches/crossings.toml, `make crossing BENCH=loop
+CORNER=ff_hot_low`): ff transistors at 85 C and 3.0 V with bcs passives, ff with wcs
+passives at -40 C and 3.6 V, ss with bcs passives at -40 C, and ss at -40 C and
+3.6 V, each also with IREF at 0.85 and 1.2 uA where it matters. These runs simulate
+the extracted cells and are not part of CI.
 
 | Figure | Worst | Where |
 |---|---|---|
-| Loop phase margin, gain 1 | 58.5 deg | ss, bcs, 85 C, 3.0 V, IREF 0.85 uA |
-| Loop phase margin, gains 2 to 8 | 73.1 deg | ff, bcs, 85 C, 3.0 V, IREF 0.85 uA |
-| Buffer phase margin | 60.9 deg | ss, bcs, 85 C, 3.0 V, IREF 0.85 uA |
-| Buffer lag at the loop crossover | 7.0 deg | ff, bcs, 85 C, 3.0 V, IREF 0.85 uA |
-| Gain-8 bandwidth | 135 kHz | ss_hot, IREF 0.85 uA |
+| Loop phase margin, gain 1 | 59.0 deg | ff, bcs, 85 C, 3.0 V, IREF 0.85 uA |
+| Loop phase margin, gains 2 to 8 | 71.8 deg | ff, bcs, 85 C, 3.0 V, IREF 0.85 uA |
+| Buffer phase margin | 67.3 deg | ff, bcs, 85 C, 3.0 V, IREF 0.85 uA |
+| Buffer lag at the loop crossover | 6.9 deg | ff, bcs, 85 C, 3.0 V, IREF 0.85 uA |
+| Gain-8 bandwidth | 185 kHz | ss, wcs, -40 C, 3.6 V, IREF 0.85 uA |
 | Current into VREF, VOUT at 2.6 V | 1.53 uA | ff, bcs, 85 C, 3.0 V |
-| OTA alone, phase margin | 65.9 deg | ss, bcs, 85 C, 3.0 V |
+| OTA alone, phase margin | 66.3 deg | ff, bcs, 85 C, 3.0 V |
+| Ladder ratio at 1.4 MHz against DC, any tap | -9.4% | ss, bcs, -40 C, 3.0 V, gain 2 |
 
 ## Main curves
 
@@ -118,13 +149,21 @@ and are not part of CI.
 
 ![Broken main loop at the four gains, tt](doc/loop_tt.png)
 
-The plots are made by `make plots` (doc/plot_curves.py) from fresh tt runs of the
-function and loop benches.
+![artpga_ota](doc/layout_artpga_ota.png)
+
+![artpga_buffer](doc/layout_artpga_buffer.png)
+
+![artpga_ladder](doc/layout_artpga_ladder.png)
+
+The plots are made by `make plots`, the curves by doc/plot_curves.py from fresh tt
+runs of the function and loop benches on the extracted cells, and the layout
+pictures by doc/plot_layout.py from the GDS that `make gds` builds.
 
 ## Use
 
-The project needs the sign-off tool `signoff`, ngspice with the OSDI models, and
-the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is
+The project needs the sign-off tool `signoff`, ngspice with the OSDI models,
+KLayout, Magic and Netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python
+packages go into a virtual environment in build/venv (`make setup`). Only a run that ends in SIGNOFF PASS is
 signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list
 (signoff/pending), which `make check` prints.
 
@@ -134,9 +173,10 @@ signed off. A run that ends in SIGNOFF OPEN has every failure on the pending lis
 | `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner |
 | `make op CORNER=ss_cold` | saturation margins of every OTA and buffer device |
 | `make crossing BENCH=loop CORNER=ss_bcs_hot` | one bench at a crossing of corners |
-| `make test` | the benches' measurements on ideal stand-ins with known answers (tests/) |
-| `make check` | the tests, every configuration in signoff/, then the pending list |
-| `make plots` | the two plots in doc/ |
+| `make gds` | the GDS of the three drawn cells in build/gds, from layout/draw.py |
+| `make test` | the benches' measurements on ideal stand-ins and the rule measurements on small layouts, all with known answers (tests/) |
+| `make check` | the tests, the GDS, every configuration in signoff/, then the pending list |
+| `make plots` | the curves and layout pictures in doc/ |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`.
 

@@ -157,20 +157,13 @@ class Floorplan:
             self.box("Metal1", x - STRIP / 2, edge, x + STRIP / 2, y_end)
 
     # TIES
-    def ptap(self, x1, y1, x2, y2):
-        """A substrate tie strip drawn as one ptap1 PCell."""
+    def tie(self, pcell, x1, y1, x2, y2):
+        """A tie strip drawn as one ptap1 or ntap1 PCell."""
         width, length = snap(x2 - x1), snap(y2 - y1)
         if width >= length:
-            self.drawing.device("ptap1", snap(x2), snap(y1), rotation=90, w=f"{length:g}u", l=f"{width:g}u")
+            self.drawing.device(pcell, snap(x2), snap(y1), rotation=90, w=f"{length:g}u", l=f"{width:g}u")
         else:
-            self.drawing.device("ptap1", snap(x1), snap(y1), w=f"{width:g}u", l=f"{length:g}u")
-
-    def ntap(self, x1, y1, x2, y2):
-        width, length = snap(x2 - x1), snap(y2 - y1)
-        if width >= length:
-            self.drawing.device("ntap1", snap(x2), snap(y1), rotation=90, w=f"{length:g}u", l=f"{width:g}u")
-        else:
-            self.drawing.device("ntap1", snap(x1), snap(y1), w=f"{width:g}u", l=f"{length:g}u")
+            self.drawing.device(pcell, snap(x1), snap(y1), w=f"{width:g}u", l=f"{length:g}u")
 
 
 def floorplan(sizes):
@@ -302,8 +295,8 @@ def floorplan(sizes):
     well_top = snap(y_rail + RING + 0.3)
     plan.box("NWell", well_left, y_load - NWELL_OVER, well_right, well_top)
     plan.box("ThickGateOx", well_left, y_load - NWELL_OVER, load_dummies[1].right + NWELL_OVER, load.top + NWELL_OVER)
-    plan.ntap(well_left + 0.3, y_rail, well_right - 0.3, y_rail + RING)
-    plan.ntap(x_well_tap, y_load, x_well_tap + RING, y_rail - TAP_GAP)
+    plan.tie("ntap1", well_left + 0.3, y_rail, well_right - 0.3, y_rail + RING)
+    plan.tie("ntap1", x_well_tap, y_load, x_well_tap + RING, y_rail - TAP_GAP)
     plan.box("Metal1", x_well_tap + 0.08, y_rail - TAP_GAP - 0.5, x_well_tap + RING - 0.08, y_rail + 0.5)
 
     # TRUNKS IN THE COLUMN
@@ -362,16 +355,16 @@ def floorplan(sizes):
     # and are joined in Metal1.
     width = snap(max(sink.right, x_cc + cc + 0.6) + TGO_X + 0.5 + RING)
     height = snap(max(well_top + 0.5, y_cc + cc + 0.6 + 0.5) + RING)
-    plan.ptap(0, 0, width, RING)
-    plan.ptap(0, height - RING, width, height)
+    plan.tie("ptap1", 0, 0, width, RING)
+    plan.tie("ptap1", 0, height - RING, width, height)
     for x in (0, width - RING):
-        plan.ptap(x, RING + TAP_GAP, x + RING, height - RING - TAP_GAP)
+        plan.tie("ptap1", x, RING + TAP_GAP, x + RING, height - RING - TAP_GAP)
         plan.box("pSD", x - 0.03, RING, x + RING + 0.03, RING + TAP_GAP)
         plan.box("pSD", x - 0.03, height - RING - TAP_GAP, x + RING + 0.03, height - RING)
         plan.box("Metal1", x + 0.08, 0.08, x + RING - 0.08, RING + TAP_GAP + 0.5)
         plan.box("Metal1", x + 0.08, height - RING - TAP_GAP - 0.5, x + RING - 0.08, height - 0.08)
     for y, right in ((tie_a, width - RING), (tie_b, tail.right + 1.0)):
-        plan.ptap(RING + TAP_GAP, y, right - TAP_GAP, y + RING)
+        plan.tie("ptap1", RING + TAP_GAP, y, right - TAP_GAP, y + RING)
         plan.box("pSD", RING, y - 0.03, RING + TAP_GAP, y + RING + 0.03)
         plan.box("Metal1", 0.08, y + 0.08, RING + TAP_GAP + 0.5, y + RING - 0.08)
     plan.box("pSD", width - RING - TAP_GAP, tie_a - 0.03, width - RING, tie_a + RING + 0.03)

@@ -7,7 +7,11 @@ later reading of the plan (R9 and R10). After the first circuits the plan change
 (graded shunts on every ladder unit, the buffer's compensation, the built unity-gain
 frequencies, three output levels in the benches, rshunt), and the changed plan was
 reviewed again in the same way (R11 to R15). A review of the landed circuit and of
-the plan for the drawn core gave R16 to R25. Each row below gives the failing case,
+the plan for the drawn core gave R16 to R25. The plan as changed by the drawing (the
+buffer's 5 uA stage, the buffer loop closed at DC only, the floorplans, the kept
+shunt grading, the analog configurations, the own rule measurements and the layout
+fault) was reviewed once more from the requirements and the plan alone, which gave
+R26 to R31. Each row below gives the failing case,
 its severity, the fix or the reason for none, the test or run that covers it, and
 the result so far. Results name the bench and corner that gave them, from ``signoff
 run signoff/artpga.toml`` on the schematic netlists up to R15 unless a row says
@@ -275,3 +279,74 @@ otherwise, and with the OTA, buffer and ladder extracted from R16 on.
        apart.
      - own figure of metal over rhigh bodies in the ladder's configuration
      - 0 um2.
+   * - R26
+     - Every corner, gains 2 to 8. Shunts of C_u/n across each section cancel no
+       capacitance to ground, and the kit's rhigh bars carry 16 fF each to the
+       substrate, so the gain-8 tap reads 36 to 41% low at 1.4 MHz. Even a ladder
+       graded for that capacitance, with 28 fF of extracted junction load added,
+       reads 9 to 18% low, so keeping the grading after extraction rests on one
+       figure.
+     - major
+     - None needed in the circuit. The ladder has graded unit shunts (R4), built
+       to carry the bars' substrate current, and the extracted ladder keeps the
+       kit's rhigh devices with their own capacitance. Own rows now hold the
+       gain-4 and gain-2 taps too.
+     - ladder_block on the extracted ladder, tap loaded with 100 fF (more than
+       the 58 to 67 fF measured at INN), at the five corners and the crossings;
+       rows on all three taps in signoff/artpga_ladder.toml
+     - Within 9.5% at every tap, corner and crossing (gain 2 at ff_cold). The tap
+       lags 2.8 deg or less at 300 kHz and 5.3 deg or less at 1.4 MHz. The loop
+       keeps 71.7 deg or more at gains 2 to 8 (loop, extracted cells).
+   * - R27
+     - ss_cold and ss_bcs_hot. The analog configurations run tt, ss_hot and
+       ff_cold only, with one block row each and no buffer margin row, so the
+       worst cases of the buffer's margin and DC gain would never be seen on
+       extracted cells.
+     - major
+     - None needed. signoff/artpga.toml holds the layout key of each drawn cell,
+       so every locked and own row runs at the five corners on the extracted OTA,
+       buffer and ladder. The analog configurations add the block rows and the
+       drawn-layout checks.
+     - every row of signoff/artpga.toml at the five corners
+     - Buffer margin 66.9 deg at ss_bcs_hot with IREF at 0.85 uA, buffer DC gain
+       76.6 dB there (buffer_open), extracted cells.
+   * - R28
+     - The plan's ladder has one MIM a section and units 5 to 8 as one bent
+       device, while the drawing has eight unit MIMs. Series MIMs never merge in
+       LVS, and 15 bends would put units 5 to 8 about 3.5% high, a gain error of
+       1.8%.
+     - major
+     - None needed. The schematic holds the eight unit MIMs as drawn, and units
+       5 to 8 are sixteen straight bars joined by metal at their heads.
+     - lvs of signoff/artpga_ladder.toml, transfer on the extracted ladder
+     - LVS matches. Gain error at gain 8 0.011% or less at the five corners.
+   * - R29
+     - The buffer's budget asks for Cc near 0.4 pF and a second pole at 2.5 times
+       its unity-gain frequency. With 0.57 pF on FB, gm2 of 92.5 uS puts that pole
+       at 25.9 MHz at most, so the margin really rests on the nulling zero.
+     - minor
+     - The cell states its 0.29 pF, and the buffer's margin is held with the
+       budgeted load on FB instead of a pole ratio (R22). The note on the buffer's
+       second pole records the ratio of 1.4 to 2.5.
+     - buffer_loop with 150 fF more on FB at ss_bcs_hot, and buffer_pm_deg
+     - 61.9 deg with the 150 fF (schematic), 66.9 deg on the extracted cells.
+   * - R30
+     - The ladder row checks the gain-8 tap at 1.4 MHz, which is the gain-1
+       crossover. The gain-2 and gain-4 taps stray more, and 20% of ratio allows
+       6.4 deg of lag against the 5 deg budget.
+     - minor
+     - Own rows on the gain-4 and gain-2 taps at 1.4 MHz. The lag at each gain's
+       own crossover is read from the phase at 300 kHz and 1.4 MHz.
+     - ladder_block, rows of signoff/artpga_ladder.toml
+     - Lag 2.8 deg or less at 300 kHz, below the gain-2 crossover, at every
+       corner and crossing.
+   * - R31
+     - A cell without TopMetal2 has no place of that class, and the plan leaves
+       open whether an empty class passes.
+     - minor
+     - None needed. A class with no place prints as such and fails nothing. The
+       spacing row needs at least one class with places, and a missing needed
+       layer or an unreadable file fails.
+     - tests/test_rules.py
+     - The drawn cells print "no places" for TopMetal2 and have places on Metal1
+       (OTA and buffer) or on Metal2, Metal3 and Metal5 (ladder).

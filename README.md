@@ -110,13 +110,14 @@ errors and an LVS match, one row on the block alone, and the project's own
 measurements of two of the kit's rules (layout/rules.py): the largest distance from
 any part of an N+ area outside a well to a substrate tie (LU.b), the least space
 beside a wide line less its rule, and in the ladder the metal or MIM over the rhigh
-bodies. Each configuration ends in SIGNOFF PASS.
+bodies. Each configuration ends in SIGNOFF PASS, and the ladder's also catches its
+planted layout fault (a tap strap one head off, which LVS refuses).
 
 | Cell | Block row | Limit | Worst (corner) | LU.b distance (um) | Wide-line spacing margin (um) | Metal over rhigh (um2) |
 |---|---|---|---|---|---|---|
 | artpga_ota | DC gain in unity feedback (dB) | at least 80 | 100.7 (ss_hot) | 12.0 | 0.26 | |
 | artpga_buffer | DC gain in unity feedback (dB) | at least 66 | 79.3 (ss_hot) | 14.0 | 0.26 | |
-| artpga_ladder | gain-8 ratio at 1.4 MHz against DC (%) | within 20 | -5.4 (ff_cold) | 4.6 | 0.16 | 0 |
+| artpga_ladder | gain-2, gain-4 and gain-8 tap ratios at 1.4 MHz against DC (%) | within 20 | -9.5 (ff_cold, gain 2) | 4.6 | 0.16 | 0 |
 
 The drawn ladder puts 529 to 561 fF on FB at 2 MHz (ladder_block), 69 fF more than
 the schematic ladder at tt, against 150 fF budgeted. Its high-frequency ratio stays

@@ -166,6 +166,17 @@ class Floorplan:
             self.drawing.device(pcell, snap(x1), snap(y1), w=f"{width:g}u", l=f"{length:g}u")
 
 
+def matched_row(drawing, pcell, centre, y, finger, length):
+    """Four fingers centred on centre for D A B B A D, and a one-finger dummy at each end."""
+    row = Row(drawing, pcell, snap(centre - Row.width(length, 4) / 2), y, finger, length, 4)
+    width = Row.width(length, 1)
+    dummies = [
+        Row(drawing, pcell, row.x - DUMMY_GAP - width, y, finger, length, 1),
+        Row(drawing, pcell, row.right + DUMMY_GAP, y, finger, length, 1),
+    ]
+    return row, dummies
+
+
 def floorplan(sizes):
     plan = Floorplan(sizes["cell"])
     draw = plan.drawing
@@ -221,14 +232,7 @@ def floorplan(sizes):
     y_inn = snap(tie_b + RING + 0.4)
     y_inp = snap(y_inn + PITCH)
     y_pair = snap(tie_b + RING + 2.0)
-    pair_width = Row.width(pair_l, 4)
-    dummy_width = Row.width(pair_l, 1)
-    x_pair = snap(centre - pair_width / 2)
-    pair = Row(draw, "nmosHV", x_pair, y_pair, pair_w, pair_l, 4)
-    pair_dummies = [
-        Row(draw, "nmosHV", x_pair - DUMMY_GAP - dummy_width, y_pair, pair_w, pair_l, 1),
-        Row(draw, "nmosHV", pair.right + DUMMY_GAP, y_pair, pair_w, pair_l, 1),
-    ]
+    pair, pair_dummies = matched_row(draw, "nmosHV", centre, y_pair, pair_w, pair_l)
     plan.box("ThickGateOx", pair_dummies[0].x - TGO_X, y_pair - TGO_Y, pair_dummies[1].right + TGO_X, pair.top + TGO_Y)
     y_pair_contact = snap(y_pair - 0.5)
     for index, key in ((0, "inn"), (1, "inp"), (2, "inp"), (3, "inn")):
@@ -246,14 +250,7 @@ def floorplan(sizes):
 
     # MIRROR LOAD, D A B B A D with A on XM3 and B on XM4, and the second stage beside it
     y_load = snap(pair.top + 3.3)
-    load_width = Row.width(load_l, 4)
-    load_dummy_width = Row.width(load_l, 1)
-    x_load = snap(centre - load_width / 2)
-    load = Row(draw, "pmosHV", x_load, y_load, load_w, load_l, 4)
-    load_dummies = [
-        Row(draw, "pmosHV", x_load - DUMMY_GAP - load_dummy_width, y_load, load_w, load_l, 1),
-        Row(draw, "pmosHV", load.right + DUMMY_GAP, y_load, load_w, load_l, 1),
-    ]
+    load, load_dummies = matched_row(draw, "pmosHV", centre, y_load, load_w, load_l)
     x_well_tap = snap(load_dummies[1].right + NWELL_OVER + 0.4)
     x_second = snap(x_well_tap + RING + 0.4 + NWELL_OVER)
     second = Row(draw, "pmosHV", x_second, y_load, second_w, second_l, second_ng)

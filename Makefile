@@ -5,7 +5,8 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: sim check test signoff pending bench crossing op plots setup clean gds
+.PHONY: sim check test signoff pending bench crossing op plots setup clean gds \
+	model-fit model-step model-sweep datasheet
 
 # function bench at one corner, printing the settled gains
 sim:
@@ -29,7 +30,7 @@ gds:
 
 # the benches' own measurements on ideal stand-ins with known answers
 test: setup
-	$(PY) -m pytest -q tests
+	OMP_NUM_THREADS=1 $(PY) -m pytest -q tests
 
 # saturation margins of every OTA and buffer device
 op:
@@ -47,8 +48,33 @@ $(VENV)/installed: requirements.txt
 plots: setup gds
 	$(SIGNOFF) sim signoff/artpga.toml function --corner tt
 	$(SIGNOFF) sim signoff/artpga.toml loop --corner tt
+	$(MAKE) model-sweep CORNER=tt
 	$(PY) doc/plot_curves.py
 	$(PY) doc/plot_layout.py
+
+# MODEL RECORDS
+# The fit comes from the model bench at CORNER; the long records then run the model alone.
+FIT = build/signoff/artpga.sim.model/spec/model/$(CORNER)
+RECORDS = build/model
+
+model-fit: setup gds
+	$(SIGNOFF) sim signoff/artpga.toml model --corner $(CORNER)
+
+model-step: model-fit
+	mkdir -p $(RECORDS)
+	iverilog -g2012 -I $(FIT) -o $(RECORDS)/step.vvp model/artpga_model.sv model/step.sv
+	vvp -n $(RECORDS)/step.vvp +out=$(RECORDS)/step_$(CORNER).csv > $(RECORDS)/step_$(CORNER).txt
+	cat $(RECORDS)/step_$(CORNER).txt
+
+model-sweep: model-fit
+	mkdir -p $(RECORDS)
+	iverilog -g2012 -I $(FIT) -o $(RECORDS)/sweep.vvp model/artpga_model.sv model/sweep.sv
+	vvp -n $(RECORDS)/sweep.vvp +out=$(RECORDS)/sweep_$(CORNER).csv > $(RECORDS)/sweep_$(CORNER).txt
+	cat $(RECORDS)/sweep_$(CORNER).txt
+
+# datasheet tables from the last whole run of signoff/artpga.toml
+datasheet: setup
+	$(PY) doc/datasheet_table.py --run build/signoff/artpga --out doc/datasheet_table.rst
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -250,3 +250,54 @@ Own rule measurements
   measures. The rule script reads $SIGNOFF_NETLIST and fails when it holds no
   subcircuit named as the GDS's top cell, so a row can't be met by another cell's
   layout.
+
+Drawing the bias cell
+---------------------
+
+The reference diode is one row of four 2u/4u fingers with an end dummy at each side,
+the filter resistor four 20 um rhigh bars in series beside the 20 um MIM, all in one
+ptap1 ring. DRC and LVS passed on the first drawing. The rule script then refused
+the cell with "no shapes on NWell", because it demanded a well in every layout as a
+guard against a garbled file, and the bias cell has no PMOS. NWell is no longer a
+required layer, and a layout with no well has its own known-answer test. The four
+bars measure 118.9 kOhm against 118.4 kOhm for the single 80 um bar at tt.
+
+Feedback fit at ss_bcs_hot
+--------------------------
+
+The first whole run stopped at ss_bcs_hot, where the least-squares fit of the
+gain-1 feedback response ran out of its 2000 function evaluations. The two fitted
+poles had met near 23 MHz, where the problem is badly scaled, and the solver crawled
+along the valley. Scaling the parameters by the Jacobian (x_scale="jac") converges
+in 23 evaluations to a lower residual (0.09% against 0.11%), and every corner now
+fits with its largest residual at 1.4% (model bench).
+
+Model step and loop delay
+-------------------------
+
+The first model held each section's input over the step and took INN from the
+previous step. That leaves a step of delay around the loop and half a step of lead
+in every section, and at 1 ns it read the gain-1 bandwidth 2.6% low against the
+fitted functions (2710 against 2782 kHz at tt). Each section is now exact for an
+input that moves in a straight line across the step, and the loop is solved for the
+present step in closed form. The gain-8 half-power frequency from sine tones then
+read 210.033 kHz at 1, 2, 5 and 10 ns alike (fit at tt), so the tone bench runs at
+5 ns.
+
+Half power against 3 dB
+-----------------------
+
+The tone bench first took the -3 dB point at half power (3.01 dB), while the
+transistors' measurement takes 3.00 dB below the low-frequency gain. Near the
+corner the response falls about 4.3 dB a neper, so the model read 0.24% high
+against its own fitted functions. Both now use 3 dB exactly, and the model reads
+209.60 kHz against 209.58 kHz from NumPy at tt.
+
+Tone bench settling under a slower loop
+---------------------------------------
+
+The tone bench held each DC level for a fixed 20 us and failed when VOUT still moved
+by more than 1 uV in the last microsecond. With the OTA's Miller capacitor doubled
+(the model fault) the gain-8 loop is half as fast, and the bench stopped at four
+corners before measuring anything, which signoff rightly refused as a catch. The
+bench now holds a level until it settles, up to 1 ms.

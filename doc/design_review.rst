@@ -45,7 +45,10 @@ otherwise, and with the OTA, buffer and ladder extracted from R16 on.
      - blocker
      - Fit each gain's own broken loop, four parameter sets.
      - model_bw_g8_pct at every corner, fit test with a feedback pole
-     - Not built (pending).
+     - Met. With each gain's own fitted set the model reads the gain-8 bandwidth
+       -0.62% (ss_bcs_hot) to +0.02% (ss_cold) from the extracted transistors
+       (model bench, five corners). The model test with a feedback pole at
+       300 kHz (tests/test_model.py) shows a 1/G closure more than 30% off.
    * - R3
      - tt, 40 samples. Ladder units of 150 um2 spread the gain-8 ratio to 1.2%
        at three sigma.
@@ -124,7 +127,11 @@ otherwise, and with the OTA, buffer and ladder extracted from R16 on.
        each gain, and close the model through it. Loop crossover and margin from
        their product.
      - model_bw_g8_pct at every corner
-     - Not built (pending). The rule stands in the pending row of the model.
+     - Met. The model closes A / (1 + A B_G). On the extracted cells, the same
+       fitted A closed through 1/8 would read -4.8% (ff_cold) to +2.5% (ss_cold)
+       from the transistors, against -0.6 to +0.1% through the fitted B_G (NumPy
+       evaluation of the fits of the model bench's runs). The drawn ladder moves
+       less than the schematic one, so the 11% was not seen.
    * - R11
      - ss_cold, model. The graded ladder's gain-8 ratio rises with frequency
        (eight times the ratio is 1.04 at 200 kHz), so a model closed through a
@@ -135,7 +142,10 @@ otherwise, and with the OTA, buffer and ladder extracted from R16 on.
        gain 8 alone was not taken, because it moves the gain-2 and gain-4 taps
        by up to 7%.
      - model_bw_g8_pct at every corner, a fit test with a rising feedback ratio
-     - Not built (pending).
+     - Met, fitted and compared at VOUT = 2.0 V. On the extracted ladder eight
+       times the gain-8 ratio at 200 kHz is 0.993 (ff_cold) to 1.012 (ss_cold),
+       not 1.04. The fit recovers a rising ratio (test_rising_feedback_recovered
+       in tests/test_fit.py).
    * - R12
      - ss transistors, bcs passives, 85 C, 3.0 V, VOUT 1.3 V, IREF 0.85 uA. The
        buffer's nulling zero (rppd, fixed) does not track gm2, so its margin

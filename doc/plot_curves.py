@@ -61,6 +61,44 @@ def plot_loop(out):
     figure.savefig(out, dpi=100)
 
 
+def plot_closed_loop(out):
+    sweep = ROOT / "build" / "model" / "sweep_tt.csv"
+    if not sweep.is_file():
+        sys.exit(f"missing model sweep {sweep}: run `make model-sweep`")
+    model = np.genfromtxt(sweep, delimiter=",", names=True)
+    if model.size < 10 or "gain_db" not in model.dtype.names:
+        sys.exit(f"unexpected content in {sweep}")
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    for gain, colour in zip((1, 2, 4, 8), ("C0", "C1", "C2", "C3")):
+        path = RUNS / f"artpga.sim.model/spec/model/tt/closed_loop_g{gain}"
+        frequency, (real, imaginary) = wrdata(path)
+        axis.semilogx(frequency, 20 * np.log10(np.hypot(real, imaginary)), color=colour,
+                      label=f"G={gain} extracted")
+        points = model[model["gain"] == gain]
+        axis.semilogx(points["freq_hz"], points["gain_db"], color=colour, linestyle="--",
+                      label=f"G={gain} model")
+    axis.set_xlim(1e4, 2e7)
+    axis.set_ylim(-20, 25)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VOUT / VIN (dB)")
+    axis.set_title("Closed loop at VOUT = 2.0 V, tt (model bench and model sweep)", fontsize=9)
+    axis.legend(fontsize=7, ncol=2, loc="lower left")
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
+def wrdata(path):
+    """Reads a wrdata file of one complex vector: frequency, real, imaginary."""
+    if not path.is_file():
+        sys.exit(f"missing run output {path}: run `make model-fit`")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10:
+        sys.exit(f"unexpected shape {data.shape} in {path}")
+    return data[:, 0], (data[:, 1], data[:, 2])
+
+
 if __name__ == "__main__":
     plot_function(ROOT / "doc" / "function_tt.png")
     plot_loop(ROOT / "doc" / "loop_tt.png")
+    plot_closed_loop(ROOT / "doc" / "closed_loop_tt.png")

@@ -8,7 +8,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["artpga_ota", "artpga_buffer", "artpga_ladder"]
+CELLS = ["artpga_bias", "artpga_ota", "artpga_buffer", "artpga_ladder"]
 WIDTH = 800  # px
 
 

@@ -9,6 +9,7 @@ CELLS = {
     "artpga_ota": ("amplifier", "ota"),
     "artpga_buffer": ("amplifier", "buffer"),
     "artpga_ladder": ("ladder", "ladder"),
+    "artpga_bias": ("bias", "bias"),
 }
 
 # klayout -zz -r layout/draw.py [-rd cells=artpga_ota,artpga_ladder] [-rd out=build/gds]

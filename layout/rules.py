@@ -11,7 +11,7 @@ LAYERS = {
     "Metal3": (30, 0), "NWell": (31, 0), "MIM": (36, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "TopMetal1": (126, 0), "PolyRes": (128, 0), "TopMetal2": (134, 0),
 }
-NEEDED = ["Activ", "pSD", "NWell", "Metal1"]
+NEEDED = ["Activ", "pSD", "Metal1"]
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # name, metal, width above, run above, least space (um)

@@ -111,6 +111,16 @@ def test_only_activ_outside_well_counts(tmp_path):
     assert figures["lu_b_max_um"] == pytest.approx(19.0, abs=0.01)
 
 
+@pytest.mark.parametrize("far, expected", [(19, 19.0), (21, 21.0)])
+def test_cell_without_well(tmp_path, far, expected):
+    frame = [shape for shape in FRAME if shape[0] != "NWell"]
+    path = tmp_path / "case.gds"
+    write(path, frame + TIE_STRIP + nplus(far - 1, 0, far, 1), frame=False)
+    result, figures, _ = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["lu_b_max_um"] == pytest.approx(expected, abs=0.01)
+
+
 def test_rhigh_bars_alone(tmp_path):
     bars = []
     for x in (0, 3):
@@ -228,7 +238,7 @@ def test_polyres_without_nsd_is_no_rhigh(tmp_path):
 
 # BROKEN INPUT
 
-@pytest.mark.parametrize("layer", ["Activ", "pSD", "NWell", "Metal1"])
+@pytest.mark.parametrize("layer", ["Activ", "pSD", "Metal1"])
 def test_missing_layer_fails(tmp_path, layer):
     shapes = [shape for shape in FRAME + TIE_STRIP + nplus(5, 0, 6, 1) if shape[0] != layer]
     result, _, _ = run(write(tmp_path / "case.gds", shapes, frame=False))

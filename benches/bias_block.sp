@@ -1,0 +1,27 @@
+artpga_bias block testbench
+.param iref = 1u
+
+* SUPPLIES AND BIAS
+.include spice/artpga_bias.spice
+Vvdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Iref vdd iref {iref}
+Xdut 0 iref vbn artpga_bias
+
+* LOAD ON VBN
+* The tail and sink devices of the OTA and of the buffer, at their sizes. Their drains sit
+* on VREF, which keeps every one in saturation as in the amplifier.
+XMota_tail vref vbn 0 0 sg13_hv_nmos w=16u l=4u ng=8
+XMota_sink vref vbn 0 0 sg13_hv_nmos w=40u l=4u ng=20
+XMbuffer_tail vref vbn 0 0 sg13_hv_nmos w=16u l=4u ng=8
+XMbuffer_sink vref vbn 0 0 sg13_hv_nmos w=40u l=4u ng=20
+Cwire vbn 0 20f ; routing estimate of the core
+
+.control
+save v(vbn)
+op
+let vbn_v = v(vbn)
+echo "vbn_v = $&vbn_v"
+.endc
+
+.end

@@ -1,0 +1,308 @@
+artpga datasheet
+================
+
+artpga is a programmable-gain amplifier for the telemetry channel of a
+power-management chip. It scales a divided-down rail or battery voltage, taken
+against a 1.3 V reference, by 1, 2, 4 or 8 into the 2 pF sampling capacitor of the
+chip's ADC. It is built from sg13_hv devices of IHP SG13G2 and draws 16.7 uA from
+the 3.3 V rail at typical, its 1 uA reference current included.
+
+- Gains 1, 2, 4 and 8, set by two bits and their complements
+- Untrimmed gain error at gain 8 within 0.5% and offset within 6.6 mV, mean and three
+  sigma of mismatch at every corner
+- Gain-8 bandwidth of 158 kHz or more into 2 pF
+- Buffered feedback: the ladder is driven by a unity-gain buffer, so the input reaches
+  the output only through the amplifier
+- No logic and no trim
+- Real-number SystemVerilog model with poles fitted to the transistors at each corner
+
+Block diagram
+-------------
+
+::
+
+               10 kOhm (source)     +-------+  VOUT
+    VIN -------/\/\/\------- VIN ---|  OTA  |-----+------------------+----
+                        +-- INN ---|       |     |                  |
+                        |          +-------+     |   +--------+    === 2 pF (ADC)
+                        |              | VBN     +---| BUFFER |--+  |
+                        |  IREF --> [ BIAS ]         +--------+  |  VSS
+                        |                                        | FB
+                        |   TAP   +---------+                    |
+                        +---------| TG tree |<-- top ------------+
+                                  +---------+<-- t4    4 units
+         G1 G1B G0 G0B ------------^     ^  <--- t2    2 units
+                                         +------ t1    1 unit
+                                         VREF = foot   1 unit
+
+The OTA is a two-stage Miller amplifier with an NMOS input pair and a nulling
+resistor. The buffer is a smaller two-stage Miller amplifier in unity gain. The
+ladder holds eight rhigh units of four bars with a graded MIM shunt across each unit,
+and CMOS transmission gates select the tap that closes the loop at INN.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 3.3 V rail and ground
+   * - IREF
+     - input
+     - reference current into the IP, from the chip's bias generator
+   * - VREF
+     - input
+     - reference and ladder foot, sinks the ladder current
+   * - VIN
+     - input
+     - signal input, a gate of the input pair
+   * - G0, G0B, G1, G1B
+     - input
+     - gain bits and their complements, at VSS or VDD
+   * - VOUT
+     - output
+     - output into the ADC's sampling capacitor
+
+.. list-table:: Gain codes
+   :header-rows: 1
+
+   * - G1
+     - G0
+     - Gain
+     - Input range (V)
+   * - 0
+     - 0
+     - 1
+     - 1.3 to 2.6
+   * - 0
+     - 1
+     - 2
+     - 1.3 to 1.95
+   * - 1
+     - 0
+     - 4
+     - 1.3 to 1.625
+   * - 1
+     - 1
+     - 8
+     - 1.3 to 1.4625
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference current IREF
+     - 0.85
+     - 1.0
+     - 1.2
+     - uA
+   * - Reference VREF
+     -
+     - 1.3
+     -
+     - V
+   * - Output VOUT
+     - 1.3
+     -
+     - 2.6
+     - V
+   * - Load capacitance
+     -
+     - 2
+     -
+     - pF
+   * - Source impedance at VIN
+     -
+     - 10
+     -
+     - kOhm
+
+The five corners of the characteristics below are tt (3.3 V, 27 C), ss_cold
+(3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V,
+-40 C, bcs passives) and ss_bcs_hot (3.0 V, 85 C, bcs passives).
+
+Views
+-----
+
+Every figure names the view that made it:
+
+- extracted: the bias cell, the OTA, the buffer and the ladder simulated from their
+  drawn layouts (Magic extraction), with the top-level wiring as schematic wire-load
+  estimates, since the top cell is not drawn;
+- schematic: the cells simulated from their SPICE netlists;
+- model: artpga_model.sv with the poles that the fit takes from the extracted
+  transistors at the same corner.
+
+.. include:: datasheet_table.rst
+
+The tables above come from ``signoff run signoff/artpga.toml`` of the commit that
+carries them, and ``make datasheet`` writes them again from the last such run.
+
+Typical performance curves
+--------------------------
+
+.. figure:: closed_loop_tt.png
+
+   Closed-loop gain at the four gains, tt, VOUT at 2.0 V. Solid: extracted
+   transistors (model bench). Dashed: the model's sine sweep (``make model-sweep``).
+
+.. figure:: loop_tt.png
+
+   Broken main loop at the four gains, tt, VOUT at 2.0 V (loop bench, extracted).
+
+.. figure:: function_tt.png
+
+   Power-up and the four gain codes, tt (function bench, extracted).
+
+Model
+-----
+
+artpga_model (model/artpga_model.sv) is a real-number model for system simulation,
+with the pins VIN, VREF, G0, G0B, G1, G1B as inputs and VOUT as a real output. For
+the gain that the code selects it holds
+
+- the open loop A(s) = ADMO / ((1 + s/w1)(1 + s/w2)(1 + s/w3)(1 + s/w4)), fitted to
+  VOUT/(VIN - INN) of the transistors with the 2 pF load and the buffer's input on
+  VOUT;
+- the feedback B(s) = K (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), fitted to INN/VOUT
+  through the buffer, the ladder and the tap;
+- the closed loop VOUT/VIN = A / (1 + A B), solved each step with every pole as a
+  one-pole section in exact discrete form.
+
+Each gain has its own set, because INN sits at a different level at each gain for
+the same output. The fit (model/fit.py, scipy least squares) reads ngspice .ac
+results at VOUT = 2.0 V and writes the set as artpga_fit.svh, which the model
+includes. The model is linear about VREF. It has no slew rate, offset, noise,
+supply dependence or output clipping, so large steps and the edges of the output
+range must be judged on the transistors.
+
+To use it at a corner, run ``make model-fit CORNER=ss_hot`` and compile with
+``iverilog -g2012 -I build/signoff/artpga.sim.model/spec/model/ss_hot``.
+
+Model records
+~~~~~~~~~~~~~
+
+Records too long for CI run the model alone at one corner, with the fit that the
+model bench makes there: ``make model-sweep`` (50 points a decade from 10 kHz to
+20 MHz at each gain, 2 ns step) and ``make model-step`` (VOUT from 1.6 to 2.3 V at
+each gain). At tt they gave the figures below. The transistors' column is the
+closed-loop .ac of the extracted cells from the same model bench run, at
+VOUT = 2.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - -3 dB, extracted (kHz)
+     - -3 dB, model (kHz)
+     - Peaking, model (dB)
+     - Rise 10 to 90%, model (ns)
+     - Overshoot, model (%)
+     - Settling to 0.1%, model (us)
+   * - 1
+     - 2746
+     - 2782
+     - 0
+     - 123
+     - 2.6
+     - 0.43
+   * - 2
+     - 1042
+     - 1062
+     - 0
+     - 320
+     - 0.34
+     - 1.26
+   * - 4
+     - 452.7
+     - 457.0
+     - 0
+     - 760
+     - 0
+     - 2.37
+   * - 8
+     - 209.8
+     - 209.6
+     - 0
+     - 1663
+     - 0
+     - 5.26
+
+At gains 1 and 2 the model reads 1.3 to 1.9% wide, because the open loop is fitted
+only up to 10 MHz and the feedback up to three times each loop's crossover. The
+step is a small-signal answer. The transistors slew on a 0.7 V step, which the
+model does not show, and no transistor step was run for this table.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - artpga_bias
+     - 34.9 by 28.6
+     - 996
+   * - artpga_ota
+     - 91.7 by 48.3
+     - 4427
+   * - artpga_buffer
+     - 91.7 by 41.9
+     - 3840
+   * - artpga_ladder
+     - 141.8 by 198.6
+     - 28166
+
+Each cell is drawn from the kit's PCells by layout/draw.py (``make gds``) and has
+zero DRC errors and an LVS match in its own sign-off configuration. The input pair
+is common-centroid and the ladder is interdigitated with dummies. The top cell that
+joins the four is not drawn.
+
+.. figure:: layout_artpga_bias.png
+
+   artpga_bias
+
+.. figure:: layout_artpga_ota.png
+
+   artpga_ota
+
+.. figure:: layout_artpga_buffer.png
+
+   artpga_buffer
+
+.. figure:: layout_artpga_ladder.png
+
+   artpga_ladder
+
+Limitations
+-----------
+
+- The input-to-output feedthrough at ten times the loop crossover misses its -30 dB
+  target (-24.9 dB at ss_cold). The target is a stretch row and gates nothing.
+- The top-level wiring is not drawn. Its load on VBN, VOUT, FB, the tap and VIN is
+  estimated at 10 to 20 fF a net.
+- Noise is estimated from .noise only.

@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ss_bcs_hot"]
+GAINS = [1, 2, 4, 8]
+
+
+class TableError(Exception):
+    pass
+
+
+def load_config(path):
+    """Rows of a configuration with its includes, in file order, and the cells drawn."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"missing configuration {path}")
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    rows = []
+    include = config.get("include")
+    if include:
+        rows += load_config(include)[0]
+    rows += config.get("spec", [])
+    cells = config.get("library", {}).get("cells", [])
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    return rows, set(cells) <= drawn and bool(cells)
+
+
+def load_values(path):
+    """Values of values.csv by row name, as (where, value, unit, netlist)."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"missing {path}; run signoff run signoff/artpga.toml first")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise TableError(f"{path}: unexpected columns {reader.fieldnames}")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise TableError(f"{path}: row {line['row']} has no number: {line['value']!r}")
+            if not math.isfinite(value):
+                raise TableError(f"{path}: row {line['row']} is not finite")
+            values.setdefault(line["row"], []).append((line["where"], value, line["unit"], line["netlist"]))
+    if not values:
+        raise TableError(f"{path} holds no values")
+    return values
+
+
+def number(value):
+    if value is None:
+        return "--"
+    return f"{value:.4g}"
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return ", ".join(parts)
+
+
+def view(row, netlists, all_drawn):
+    """model, schematic or extracted; signoff calls the netlists of [[cell]] keys configured."""
+    if len(set(netlists)) != 1:
+        raise TableError(f"row {row['name']} mixes netlists {sorted(set(netlists))}")
+    netlist = netlists[0]
+    if netlist == "configured":
+        if not all_drawn:
+            raise TableError(f"row {row['name']}: some cells are drawn and some are not")
+        netlist = "extracted"
+    if netlist not in ("schematic", "extracted"):
+        raise TableError(f"row {row['name']}: unknown netlist {netlist!r}")
+    if row["figure"].split(".")[0] == "model":
+        return "model" if row["figure"].endswith("_khz") else f"model against {netlist}"
+    return netlist
+
+
+def characteristics(rows, values, all_drawn):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 40 9 9 9 9 12 10 12",
+        "",
+        "   * - Parameter",
+        "     - Min",
+        "     - Typ",
+        "     - Max",
+        "     - Unit",
+        "     - Limit",
+        "     - View",
+        "     - Bench",
+    ]
+    missing = []
+    for row in rows:
+        found = values.get(row["name"])
+        if not found:
+            missing.append(row["name"])
+            continue
+        numbers = [value for _, value, _, _ in found]
+        typical = [value for where, value, _, _ in found if where == "tt"]
+        if "samples" in row:
+            about = f"{row['about']} ({row['samples']} samples, {row.get('statistic', 'every sample')})"
+            typical = []
+        else:
+            about = row["about"]
+        if row.get("stretch"):
+            about += " (stretch)"
+        lines += [
+            f"   * - {about}",
+            f"     - {number(min(numbers))}",
+            f"     - {number(typical[0]) if len(typical) == 1 else '--'}",
+            f"     - {number(max(numbers))}",
+            f"     - {row.get('unit', '')}",
+            f"     - {limit(row)}",
+            f"     - {view(row, [netlist for _, _, _, netlist in found], all_drawn)}",
+            f"     - {row['figure'].split('.')[0]}",
+        ]
+    return lines, missing
+
+
+def bench_figures(folder):
+    """Figures that the model bench printed at each corner, from its run logs."""
+    figures = {}
+    for corner in CORNERS:
+        log = Path(folder) / corner / "command.log"
+        if not log.is_file():
+            raise TableError(f"missing {log}")
+        found = {}
+        for line in log.read_text().splitlines():
+            match = re.fullmatch(r"\s*([a-z0-9_]+) = (\S+)\s*", line)
+            if match:
+                found[match[1]] = float(match[2])
+        figures[corner] = found
+    return figures
+
+
+def model_table(folder):
+    figures = bench_figures(folder)
+    names = [("transistor_bw_g8_khz", "Gain-8 bandwidth, extracted transistors (kHz)"),
+             ("model_bw_g8_khz", "Gain-8 bandwidth, model (kHz)"),
+             ("bw_g8_error_pct", "Model against transistors (%)")]
+    for gain in GAINS:
+        names.append((f"loop_ugf_g{gain}_mhz", f"Loop crossover at gain {gain}, fit (MHz)"))
+        names.append((f"loop_pm_g{gain}_deg", f"Loop phase margin at gain {gain}, fit (deg)"))
+    names.append(("fit_residual_pct", "Largest RMS fit residual (%)"))
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Figure",
+    ] + [f"     - {corner}" for corner in CORNERS]
+    for name, text in names:
+        lines.append(f"   * - {text}")
+        for corner in CORNERS:
+            if name not in figures[corner]:
+                raise TableError(f"the model bench printed no {name} at {corner}")
+            lines.append(f"     - {number(figures[corner][name])}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet tables from a signoff run")
+    parser.add_argument("--config", default="signoff/artpga.toml")
+    parser.add_argument("--run", default="build/signoff/artpga", help="folder of signoff run")
+    parser.add_argument("--out", default="doc/datasheet_table.rst")
+    arguments = parser.parse_args()
+
+    run = Path(arguments.run)
+    rows, all_drawn = load_config(arguments.config)
+    values = load_values(run / "spec" / "values.csv")
+    table, missing = characteristics(rows, values, all_drawn)
+    if missing:
+        raise TableError(f"no values for rows {', '.join(missing)} in {run / 'spec' / 'values.csv'}")
+
+    text = [
+        f".. Generated by doc/datasheet_table.py from {run}/spec/values.csv and the model",
+        "   bench's logs of signoff run signoff/artpga.toml; do not edit.",
+        "",
+        "Electrical characteristics",
+        "--------------------------",
+        "",
+        "Min and max are taken over the five corners (and the IREF settings of the rows",
+        "that name them), typ is the value at tt, and a mismatch row gives its mean minus and",
+        "plus three sigma. The bench column names the testbench of the run.",
+        "",
+    ] + table + [
+        "",
+        "Model fit at each corner",
+        "------------------------",
+        "",
+        "Figures printed by the model bench, which fits the model to the transistors at each",
+        "corner (VOUT = 2.0 V) and runs it with sine tones in Icarus.",
+        "",
+    ] + model_table(run / "spec" / "model")
+    Path(arguments.out).write_text("\n".join(text) + "\n")
+    print(f"wrote {arguments.out}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except TableError as error:
+        sys.exit(f"datasheet_table: {error}")

@@ -1,0 +1,149 @@
+// Closed-loop frequency response of artpga_model at the four gains.
+`timescale 1ns / 1ps
+
+module sweep;
+
+  parameter real STEP_NS = 2.0;
+  parameter real START_HZ = 10e3;
+  parameter real STOP_HZ = 20e6;
+  parameter integer POINTS_PER_DECADE = 50;
+
+  localparam real VREF = 1.3;
+  localparam real LEVEL = 0.7;               // output above VREF, VOUT = 2.0 V
+  localparam real DC_STEP = 0.1;
+  localparam real AMPLITUDE = 0.05;          // output amplitude, V
+  localparam real SETTLE_NS = 20e3;
+  localparam real CHECK_NS = 1e3;
+  localparam real MEASURE_NS = 5e3;
+  localparam real TWO_PI = 6.283185307179586;
+  localparam real DB_3 = 3.0;
+
+  real  vin = VREF;
+  real  vref = VREF;
+  real  vout;
+  logic g0 = 1'b0, g0b = 1'b1, g1 = 1'b0, g1b = 1'b1;
+
+  artpga_model #(.STEP_NS(STEP_NS)) dut (
+    .vin(vin), .vref(vref), .g0(g0), .g0b(g0b), .g1(g1), .g1b(g1b), .vout(vout));
+
+  string path;
+  integer csv, code, gain, points, k;
+  real out_low, out_dc, dc_db, freq, magnitude, phase, previous_phase;
+  real db, previous_db, previous_freq, peak_db, bandwidth;
+
+  function automatic bit bad(input real value);
+    return value != value || value > 1e30 || value < -1e30;
+  endfunction
+
+  function automatic integer steps(input real time_ns);
+    return $rtoi(time_ns / STEP_NS + 0.5);
+  endfunction
+
+  // The -3 dB point is interpolated in power loss against frequency squared, which
+  // is exact for one pole. At 50 points a decade a peaked roll-off comes within 0.1%.
+  function automatic real loss(input real level_db);
+    return 10.0 ** ((dc_db - level_db) / 10.0);
+  endfunction
+
+  // DC LEVEL
+  task automatic hold(input real level, output real out);
+    real earlier;
+    vin = VREF + level / gain;
+    repeat (steps(SETTLE_NS - CHECK_NS)) #(STEP_NS);
+    earlier = vout;
+    repeat (steps(CHECK_NS)) #(STEP_NS);
+    out = vout;
+    if (bad(out) || out - earlier > 1e-6 || earlier - out > 1e-6)
+      $fatal(1, "sweep: gain %0d output not settled (%g V, then %g V)", gain, earlier, out);
+  endtask
+
+  // ONE TONE
+  task automatic tone(input real freq_hz, output real gain_vv, output real phase_deg);
+    real period_ns, settle_ns, angle, sum_sin, sum_cos, amplitude_in;
+    integer settle, measure, n;
+    period_ns = 1e9 / freq_hz;
+    settle_ns = 3 * period_ns > SETTLE_NS ? 3 * period_ns : SETTLE_NS;
+    settle = steps(settle_ns);
+    measure = steps(period_ns * $ceil(MEASURE_NS / period_ns));
+    amplitude_in = AMPLITUDE / gain;
+    sum_sin = 0.0;
+    sum_cos = 0.0;
+    for (n = 1; n <= settle + measure; n++) begin
+      angle = TWO_PI * n * STEP_NS / period_ns;
+      vin = VREF + (LEVEL + AMPLITUDE * $sin(angle)) / gain;
+      #(STEP_NS);
+      if (n > settle) begin
+        sum_sin += (vout - out_dc) * $sin(angle);
+        sum_cos += (vout - out_dc) * $cos(angle);
+      end
+    end
+    gain_vv = 2.0 * $sqrt(sum_sin * sum_sin + sum_cos * sum_cos) / measure / amplitude_in;
+    phase_deg = $atan2(sum_cos, sum_sin) * 360.0 / TWO_PI;
+    if (bad(gain_vv) || gain_vv <= 0.0)
+      $fatal(1, "sweep: gain %0d, no response measured at %g Hz", gain, freq_hz);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("out=%s", path))
+      $fatal(1, "sweep: no output file, give +out=FILE");
+    csv = $fopen(path, "w");
+    if (csv == 0)
+      $fatal(1, "sweep: cannot write %s", path);
+    $fdisplay(csv, "gain,freq_hz,gain_db,phase_deg");
+    points = $rtoi($log10(STOP_HZ / START_HZ) * POINTS_PER_DECADE + 1e-6) + 1;
+    if (points < 2)
+      $fatal(1, "sweep: %0d points between %g and %g Hz", points, START_HZ, STOP_HZ);
+
+    // The bench runs half a step after the model, so the input never races it.
+    #(STEP_NS / 2);
+
+    for (code = 0; code < 4; code++) begin
+      gain = 1 << code;
+      {g1, g0} = code;
+      {g1b, g0b} = ~code;
+
+      // DC GAIN
+      hold(LEVEL - DC_STEP, out_low);
+      hold(LEVEL, out_dc);
+      dc_db = 20.0 * $log10((out_dc - out_low) / (DC_STEP / gain));
+      if (bad(dc_db))
+        $fatal(1, "sweep: gain %0d has no DC gain", gain);
+
+      // SWEEP
+      bandwidth = -1.0;
+      peak_db = dc_db;
+      previous_phase = 0.0;
+      for (k = 0; k < points; k++) begin
+        freq = START_HZ * 10.0 ** (1.0 * k / POINTS_PER_DECADE);
+        tone(freq, magnitude, phase);
+        while (phase - previous_phase > 180.0)
+          phase -= 360.0;
+        while (phase - previous_phase < -180.0)
+          phase += 360.0;
+        db = 20.0 * $log10(magnitude);
+        $fdisplay(csv, "%0d,%.6g,%.5f,%.3f", gain, freq, db, phase);
+
+        if (db > peak_db)
+          peak_db = db;
+        if (bandwidth < 0.0 && db < dc_db - DB_3) begin
+          if (k == 0)
+            $fatal(1, "sweep: gain %0d already below -3 dB at %g Hz", gain, freq);
+          bandwidth = $sqrt(previous_freq ** 2 + (freq ** 2 - previous_freq ** 2)
+                            * (loss(dc_db - DB_3) - loss(previous_db)) / (loss(db) - loss(previous_db)));
+        end
+        previous_phase = phase;
+        previous_db = db;
+        previous_freq = freq;
+      end
+      if (bandwidth < 0.0)
+        $fatal(1, "sweep: gain %0d has no -3 dB point below %g Hz", gain, STOP_HZ);
+
+      $display("sweep_bw_g%0d_khz = %.5g", gain, bandwidth / 1e3);
+      $display("sweep_peaking_g%0d_db = %.3f", gain, peak_db - dc_db);
+    end
+
+    $fclose(csv);
+    $finish(0);
+  end
+
+endmodule

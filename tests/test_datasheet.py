@@ -1,0 +1,130 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet_table as table  # noqa: E402
+
+CONFIG = """
+[library]
+cells = ["artpga_ota", "artpga_ladder"]
+
+[[cell]]
+name = "artpga_ota"
+layout = "build/gds/{cell}.gds"
+
+[[cell]]
+name = "artpga_ladder"
+layout = "build/gds/{cell}.gds"
+
+[[spec]]
+name = "margin"
+about = "Loop phase margin"
+figure = "loop.pm_deg"
+min = 55
+unit = "deg"
+
+[[spec]]
+name = "offset"
+about = "Offset"
+figure = "offset.offset_g8_mv"
+min = -12
+max = 12
+unit = "mV"
+samples = 40
+statistic = "3sigma"
+
+[[spec]]
+name = "model_error"
+about = "Model error"
+figure = "model.bw_g8_error_pct"
+min = -10
+max = 10
+unit = "%"
+"""
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, values, config=CONFIG):
+    (tmp_path / "artpga.toml").write_text(config)
+    (tmp_path / "values.csv").write_text(HEADER + values)
+    rows, drawn = table.load_config(tmp_path / "artpga.toml")
+    return rows, drawn, table.load_values(tmp_path / "values.csv")
+
+
+def cells(lines, name):
+    """The eight cells of the table row whose parameter starts with name."""
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"   * - {name}"))
+    return [line.split("- ", 1)[1] for line in lines[start:start + 8]]
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold", "ff_cold"), ("ff_cold", "ss_cold", "tt")])
+def test_min_typ_max_in_both_orders(tmp_path, order):
+    numbers = {"tt": 65.7, "ss_cold": 71.9, "ff_cold": 59.9}
+    values = "".join(f"margin,{corner},{numbers[corner]},deg,configured\n" for corner in order)
+    values += 'offset,"tt, 3sigma of 40 samples",-5.6,mV,configured\n'
+    values += 'offset,"tt, 3sigma of 40 samples",6.5,mV,configured\n'
+    values += "model_error,tt,-0.1,%,configured\nmodel_error,ss_hot,-0.6,%,configured\n"
+    rows, drawn, found = write(tmp_path, values)
+    lines, missing = table.characteristics(rows, found, drawn)
+    assert not missing
+    assert cells(lines, "Loop phase margin") == ["Loop phase margin", "59.9", "65.7", "71.9", "deg",
+                                                 ">= 55", "extracted", "loop"]
+    offset = cells(lines, "Offset")
+    assert offset[1:4] == ["-5.6", "--", "6.5"]
+    assert cells(lines, "Model error")[1:4] == ["-0.6", "-0.1", "-0.1"]
+    assert cells(lines, "Model error")[6] == "model against extracted"
+
+
+def test_schematic_view(tmp_path):
+    rows, drawn, found = write(tmp_path, "margin,tt,65.7,deg,schematic\n")
+    lines, missing = table.characteristics(rows, found, drawn)
+    assert cells(lines, "Loop phase margin")[6] == "schematic"
+    assert missing == ["offset", "model_error"]
+
+
+def test_partly_drawn_is_refused(tmp_path):
+    config = CONFIG.replace('cells = ["artpga_ota", "artpga_ladder"]',
+                            'cells = ["artpga_bias", "artpga_ota", "artpga_ladder"]')
+    rows, drawn, found = write(tmp_path, "margin,tt,65.7,deg,configured\n", config)
+    with pytest.raises(table.TableError, match="some cells are drawn"):
+        table.characteristics(rows, found, drawn)
+
+
+def test_mixed_netlists_are_refused(tmp_path):
+    rows, drawn, found = write(tmp_path, "margin,tt,65.7,deg,configured\nmargin,ss_cold,70,deg,schematic\n")
+    with pytest.raises(table.TableError, match="mixes netlists"):
+        table.characteristics(rows, found, drawn)
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(table.TableError, match="has no number"):
+        write(tmp_path, "margin,tt,sixty,deg,configured\n")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(table.TableError, match="missing"):
+        table.load_values(tmp_path / "values.csv")
+
+
+def test_model_log_without_figure_fails(tmp_path):
+    for corner in table.CORNERS:
+        folder = tmp_path / corner
+        folder.mkdir()
+        (folder / "command.log").write_text("model_bw_g8_khz = 209.7\n")
+    with pytest.raises(table.TableError, match="printed no transistor_bw_g8_khz"):
+        table.model_table(tmp_path)
+
+
+def test_command_line_fails_on_missing_run(tmp_path):
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "doc" / "datasheet_table.py"), "--run", str(tmp_path / "none"),
+         "--out", str(tmp_path / "out.rst")],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "datasheet_table:" in result.stderr
+    assert not (tmp_path / "out.rst").exists()

@@ -43,7 +43,7 @@ impedance instead of reaching the output.
 
 | Cell | File | Content |
 |---|---|---|
-| artpga_bias | spice/artpga_bias.spice | NMOS reference diode of four unit fingers, rhigh and MIM filter on VBN |
+| artpga_bias | spice/artpga_bias.spice, layout/bias.py | NMOS reference diode of four unit fingers, rhigh and MIM filter on VBN; drawn, 34.9 by 28.6 um |
 | artpga_ota | spice/artpga_ota.spice, layout/amplifier.py | two-stage Miller OTA, NMOS pair of 40 um2 a side, 2 uA and 5 uA, 2.3 pF with 11.6 kOhm nulling; drawn, 91.7 by 48.3 um |
 | artpga_buffer | spice/artpga_buffer.spice, layout/amplifier.py | smaller two-stage Miller amplifier in unity gain, 2 uA and 5 uA, 0.29 pF with 41 kOhm nulling; drawn, 91.7 by 41.9 um |
 | artpga_ladder | spice/artpga_ladder.spice, layout/ladder.py | eight rhigh units of four bars, a graded MIM shunt across each unit, six CMOS transmission gates; drawn, 141.8 by 198.6 um |
@@ -53,46 +53,49 @@ Every NMOS current source is a multiple of the bias diode's 2u/4u finger (0.25 u
 
 ## Results
 
-The OTA, the buffer and the ladder are drawn (layout/), and every row below
-simulates their extracted netlists, with the bias cell and the top's wire loads
-still schematic. signoff therefore labels these figures "on the schematic", and
-the view column says which cells were extracted. The figures come from `signoff
-run signoff/artpga.toml` at the five corners (the four locked ones and
-ss_bcs_hot). Each is the worst over the output levels that its bench runs (VOUT
-at 1.3, 2.0 and 2.6 V, or both ends of each gain's input range), and over the
-corners where the worst corner is named.
+The four cells are drawn (layout/), and every row below simulates their extracted
+netlists. The top cell that joins them is not drawn, so its wiring is still the
+schematic's wire-load estimates. The figures come from `signoff run
+signoff/artpga.toml` at the five corners (the four locked ones and ss_bcs_hot),
+which ends in SIGNOFF PASS. Each is the worst over the output levels that its bench
+runs (VOUT at 1.3, 2.0 and 2.6 V, or both ends of each gain's input range), and
+over the corners where the worst corner is named. The datasheet (doc/datasheet.rst)
+gives min, typ and max of every row.
 
 | Row | Limit | Worst | Corner | View | Status |
 |---|---|---|---|---|---|
-| Settled gain error, worst gain, typical (%) | at most 1 | 0.010 | tt | extracted cells | met |
-| Settled gain error, worst gain (%) | at most 1 | 0.015 | ss_bcs_hot | extracted cells | met |
-| Loop DC gain, gain 1 (dB) | at least 66 | 95.8 | ss_bcs_hot | extracted cells | met |
-| Loop phase margin, gain 1 (deg) | at least 55 | 59.9 | ss_bcs_hot | extracted cells | met |
-| Buffer phase margin (deg) | at least 55 | 69.5 | ss_bcs_hot | extracted cells | met |
-| Gain-8 bandwidth (kHz) | at least 100 | 158 | ss_hot | extracted cells | met |
-| Gain error at gain 8 (%) | within 1 | 0.010 | ss_bcs_hot | extracted cells | met |
-| Offset at gain 8, mean and three sigma, 40 samples (mV) | within 12 | 6.5 | tt | extracted cells | met |
-| PSRR at 1 kHz, gain 1 (dB) | at least 45 | 62.9 | ss_hot | extracted cells | met |
-| Supply current (uA) | at most 20 | 16.7 | tt | extracted cells | met |
-| Model gain-8 bandwidth (%) | within 10 | | | | not built |
-| Feedthrough at ten times crossover (dB, stretch) | at most -30 | -24.9 | ss_cold | extracted cells | missed |
-| Input noise at 10 kHz (nV/rtHz, stretch) | at most 200 | 132 | ss_hot | extracted cells | met |
+| Settled gain error, worst gain, typical (%) | at most 1 | 0.010 | tt | extracted | met |
+| Settled gain error, worst gain (%) | at most 1 | 0.015 | ss_bcs_hot | extracted | met |
+| Loop DC gain, gain 1 (dB) | at least 66 | 95.8 | ss_bcs_hot | extracted | met |
+| Loop phase margin, gain 1 (deg) | at least 55 | 59.9 | ss_bcs_hot | extracted | met |
+| Buffer phase margin (deg) | at least 55 | 69.5 | ss_bcs_hot | extracted | met |
+| Gain-8 bandwidth (kHz) | at least 100 | 158 | ss_hot | extracted | met |
+| Gain error at gain 8 (%) | within 1 | 0.010 | ss_bcs_hot | extracted | met |
+| Offset at gain 8, mean and three sigma, 40 samples (mV) | within 12 | 6.1 | tt | extracted | met |
+| PSRR at 1 kHz, gain 1 (dB) | at least 45 | 62.9 | ss_hot | extracted | met |
+| Supply current (uA) | at most 20 | 16.7 | tt | extracted | met |
+| Model gain-8 bandwidth against the transistors (%) | within 10 | -0.62 | ss_bcs_hot | model against extracted | met |
+| Feedthrough at ten times crossover (dB, stretch) | at most -30 | -24.9 | ss_cold | extracted | missed |
+| Input noise at 10 kHz (nV/rtHz, stretch) | at most 200 | 132 | ss_hot | extracted | met |
 
 The project adds rows of its own for the spread of IREF, which comes from the chip,
-and for mismatch at every corner (same run).
+for mismatch at every corner and for the model's own bandwidth (same run).
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | Loop phase margin, gain 1, IREF 0.85 and 1.2 uA (deg) | at least 55 | 58.7 | ss_bcs_hot, 0.85 uA | met |
 | Buffer phase margin, IREF 0.85 and 1.2 uA (deg) | at least 55 | 66.9 | ss_bcs_hot, 0.85 uA | met |
 | Gain-8 bandwidth, IREF 0.85 uA (kHz) | at least 100 | 139 | ss_hot | met |
-| Offset at gain 8, mean and three sigma, 40 samples at every corner (mV) | within 12 | 6.6 | ss_cold | met |
-| Gain-8 error of each sample, mean and three sigma, 40 samples at every corner (%) | within 1 | -0.49 | ss_cold | met |
+| Offset at gain 8, mean and three sigma, 40 samples at every corner (mV) | within 12 | 6.2 | ss_cold | met |
+| Gain-8 error of each sample, mean and three sigma, 40 samples at every corner (%) | within 1 | -0.68 | ss_cold | met |
+| Gain-8 bandwidth of the model, fitted at the corner (kHz) | at least 100 | 158 | ss_hot | met |
 
-A run of 300 samples at tt on the schematic ladder puts the three-sigma spread of
-the gain-8 error at 0.585% about a mean of 0.020%, inside the 0.6% that the plan
-budgets, and the offset's three sigma at 5.9 mV (`signoff sim signoff/artpga.toml
-offset --corner tt --samples 300`).
+A run of 300 samples at tt with every cell extracted puts the gain-8 error of the
+samples between -0.56% and +0.58% (mean and three sigma, sigma 0.19%), inside the
+0.6% that the plan budgets, and the offset between -6.1 and +5.9 mV (`signoff sim
+signoff/artpga.toml offset --corner tt --samples 300`). The 40 samples of the own
+rows draw a different set since the bias cell was drawn, and read up to 0.68% at
+ss_cold, against 0.49% before.
 
 Every device of the OTA and the buffer stays in saturation at both ends of the
 output range at every corner. The least margin (|VDS| above VDSAT) is 262 mV, on
@@ -104,9 +107,9 @@ lags the output by 6.9 deg or less at the gain-1 crossover (loop bench).
 
 ### Drawn cells
 
-Each drawn cell has its own configuration of kind analog (signoff/artpga_ota.toml,
-artpga_buffer.toml and artpga_ladder.toml) at tt, ss_hot and ff_cold, with zero DRC
-errors and an LVS match, one row on the block alone, and the project's own
+Each drawn cell has its own configuration of kind analog (signoff/artpga_bias.toml,
+artpga_ota.toml, artpga_buffer.toml and artpga_ladder.toml) at tt, ss_hot and
+ff_cold, with zero DRC errors and an LVS match, one row on the block alone, and the project's own
 measurements of two of the kit's rules (layout/rules.py): the largest distance from
 any part of an N+ area outside a well to a substrate tie (LU.b), the least space
 beside a wide line less its rule, and in the ladder the metal or MIM over the rhigh
@@ -115,6 +118,7 @@ planted layout fault (a tap strap one head off, which LVS refuses).
 
 | Cell | Block row | Limit | Worst (corner) | LU.b distance (um) | Wide-line spacing margin (um) | Metal over rhigh (um2) |
 |---|---|---|---|---|---|---|
+| artpga_bias | VBN at 1 uA, loaded with the amplifiers' tail and sink gates (V) | 0.63 to 0.68 | 0.651 to 0.660 | 3.0 | 0.21 | |
 | artpga_ota | DC gain in unity feedback (dB) | at least 80 | 100.7 (ss_hot) | 12.0 | 0.26 | |
 | artpga_buffer | DC gain in unity feedback (dB) | at least 66 | 79.3 (ss_hot) | 14.0 | 0.26 | |
 | artpga_ladder | gain-2, gain-4 and gain-8 tap ratios at 1.4 MHz against DC (%) | within 20 | -9.5 (ff_cold, gain 2) | 4.6 | 0.16 | 0 |
@@ -144,11 +148,38 @@ the extracted cells and are not part of CI.
 | OTA alone, phase margin | 66.3 deg | ff, bcs, 85 C, 3.0 V |
 | Ladder ratio at 1.4 MHz against DC, any tap | -9.4% | ss, bcs, -40 C, 3.0 V, gain 2 |
 
+## Model
+
+model/artpga_model.sv is a real-number SystemVerilog model with VIN, VREF and the
+four gain pins as inputs and VOUT as a real output. Each gain has its own open loop
+A = ADMO / ((1 + s/w1)(1 + s/w2)(1 + s/w3)(1 + s/w4)), fitted to VOUT/(VIN - INN)
+of the transistors, and its own feedback B = INN/VOUT through the buffer, the
+ladder and the tap, and the model closes VOUT/VIN = A / (1 + A B). Every pole is a
+one-pole section in exact discrete form, so the step does not set the answer.
+
+The command bench `model` (model/bench.tcl) runs ngspice .ac on the extracted cells
+at the corner, fits the poles with model/fit.py (scipy least squares), runs the
+model in Icarus with sine tones and compares its gain-8 bandwidth with the
+transistors' at VOUT = 2.0 V. The model reads -0.62% (ss_bcs_hot) to +0.02%
+(ss_cold) from the transistors. The fit also reports the loop's crossover and
+margin at each gain; at gain 1 they are 1.23 to 2.11 MHz and 60.8 to 72.1 deg.
+
+The planted circuit fault ota_miller_doubled (tests/faults/) doubles the OTA's
+Miller capacitor in the schematic and the layout. The model's gain-8 bandwidth then
+falls to 78.7 kHz at ss_hot, and its own row (at least 100 kHz) catches it.
+
+Records too long for CI come from the model (`make model-sweep`, `make model-step`)
+and are in the datasheet.
+
 ## Main curves
 
 ![Power-up and the four gain codes at tt](doc/function_tt.png)
 
 ![Broken main loop at the four gains, tt](doc/loop_tt.png)
+
+![Closed loop at the four gains, extracted and model, tt](doc/closed_loop_tt.png)
+
+![artpga_bias](doc/layout_artpga_bias.png)
 
 ![artpga_ota](doc/layout_artpga_ota.png)
 
@@ -157,13 +188,15 @@ the extracted cells and are not part of CI.
 ![artpga_ladder](doc/layout_artpga_ladder.png)
 
 The plots are made by `make plots`, the curves by doc/plot_curves.py from fresh tt
-runs of the function and loop benches on the extracted cells, and the layout
-pictures by doc/plot_layout.py from the GDS that `make gds` builds.
+runs of the function, loop and model benches on the extracted cells and from the
+model's sweep, and the layout pictures by doc/plot_layout.py from the GDS that
+`make gds` builds.
 
 ## Use
 
 The project needs the sign-off tool `signoff`, ngspice with the OSDI models,
-KLayout, Magic and Netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python
+KLayout, Magic, Netgen, Icarus Verilog and tclsh, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Python
 packages go into a virtual environment in build/venv (`make setup`). Only a run that ends in SIGNOFF PASS is
 signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list
 (signoff/pending), which `make check` prints.
@@ -174,9 +207,12 @@ signed off. A run that ends in SIGNOFF OPEN has every failure on the pending lis
 | `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner |
 | `make op CORNER=ss_cold` | saturation margins of every OTA and buffer device |
 | `make crossing BENCH=loop CORNER=ss_bcs_hot` | one bench at a crossing of corners |
-| `make gds` | the GDS of the three drawn cells in build/gds, from layout/draw.py |
-| `make test` | the benches' measurements on ideal stand-ins and the rule measurements on small layouts, all with known answers (tests/) |
+| `make gds` | the GDS of the four drawn cells in build/gds, from layout/draw.py |
+| `make test` | the benches' measurements on ideal stand-ins, the rule measurements on small layouts, the pole fit, the model and the datasheet tables, all with known answers (tests/) |
 | `make check` | the tests, the GDS, every configuration in signoff/, then the pending list |
+| `make model-fit CORNER=ss_hot` | the model bench at one corner, which leaves the fitted artpga_fit.svh in build/signoff/artpga.sim.model/spec/model/CORNER |
+| `make model-sweep`, `make model-step` | the model's fine sweep and step response at each gain, in build/model |
+| `make datasheet` | the datasheet's tables, from the last `signoff run signoff/artpga.toml` |
 | `make plots` | the curves and layout pictures in doc/ |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`. On a clean
@@ -185,5 +221,6 @@ environment included, and ended with exit 0.
 
 ## Documents
 
+- doc/datasheet.rst, the datasheet, with every figure marked model, schematic or extracted
 - doc/design_review.rst, the faults found in the plan and the test that covers each
 - doc/design_notes.rst, the failures met while designing, with cause and fix

@@ -62,13 +62,13 @@ model-fit: setup gds
 
 model-step: model-fit
 	mkdir -p $(RECORDS)
-	iverilog -g2012 -I $(FIT) -o $(RECORDS)/step.vvp model/artpga_model.sv model/step.sv
+	iverilog -g2012 -I $(FIT) -I model -o $(RECORDS)/step.vvp model/artpga_model.sv model/step.sv
 	vvp -n $(RECORDS)/step.vvp +out=$(RECORDS)/step_$(CORNER).csv > $(RECORDS)/step_$(CORNER).txt
 	cat $(RECORDS)/step_$(CORNER).txt
 
 model-sweep: model-fit
 	mkdir -p $(RECORDS)
-	iverilog -g2012 -I $(FIT) -o $(RECORDS)/sweep.vvp model/artpga_model.sv model/sweep.sv
+	iverilog -g2012 -I $(FIT) -I model -o $(RECORDS)/sweep.vvp model/artpga_model.sv model/sweep.sv
 	vvp -n $(RECORDS)/sweep.vvp +out=$(RECORDS)/sweep_$(CORNER).csv > $(RECORDS)/sweep_$(CORNER).txt
 	cat $(RECORDS)/sweep_$(CORNER).txt
 

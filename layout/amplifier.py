@@ -77,6 +77,25 @@ class Floorplan:
     def box(self, layer, x1, y1, x2, y2):
         self.drawing.box(layer, snap(x1), snap(y1), snap(x2), snap(y2))
 
+    def bar_chain(self, pcell, x, bottom, width, bar, bars, heads_up):
+        """Straight resistor bars in series, joined at alternate ends; returns the pitch.
+
+        With heads_up the first strap is at the bottom, so both heads of an even chain
+        end at the top. LVS merges the bars into the one resistor of the schematic.
+        """
+        pitch = snap(width + 1.0)
+        top = snap(bottom + bar)
+        for index in range(bars):
+            self.drawing.device(pcell, snap(x + index * pitch), bottom, w=f"{width:g}u", l=f"{bar:g}u", b=0)
+        for index in range(bars - 1):
+            x1 = snap(x + index * pitch + 0.02)
+            x2 = snap(x + (index + 1) * pitch + width - 0.02)
+            if (index % 2 == 0) == heads_up:
+                self.box("Metal1", x1, bottom - 0.43, x2, bottom - 0.13)
+            else:
+                self.box("Metal1", x1, top + 0.13, x2, top + 0.43)
+        return pitch
+
     # TRACKS AND TRUNKS
     def track(self, key, y, *xs):
         entry = self.tracks.setdefault(key, {"y": snap(y), "xs": []})
@@ -175,6 +194,18 @@ def matched_row(drawing, pcell, centre, y, finger, length):
         Row(drawing, pcell, row.right + DUMMY_GAP, y, finger, length, 1),
     ]
     return row, dummies
+
+
+def ring(plan, width, height):
+    """A ptap1 ring whose strips keep a gap at the corners and are joined there in Metal1."""
+    plan.tie("ptap1", 0, 0, width, RING)
+    plan.tie("ptap1", 0, height - RING, width, height)
+    for x in (0, width - RING):
+        plan.tie("ptap1", x, RING + TAP_GAP, x + RING, height - RING - TAP_GAP)
+        plan.box("pSD", x - 0.03, RING, x + RING + 0.03, RING + TAP_GAP)
+        plan.box("pSD", x - 0.03, height - RING - TAP_GAP, x + RING + 0.03, height - RING)
+        plan.box("Metal1", x + 0.08, 0.08, x + RING - 0.08, RING + TAP_GAP + 0.5)
+        plan.box("Metal1", x + 0.08, height - RING - TAP_GAP - 0.5, x + RING - 0.08, height - 0.08)
 
 
 def floorplan(sizes):
@@ -305,22 +336,12 @@ def floorplan(sizes):
     plan.trunk(x_out, "out_low", "out_top")
 
     # NULLING RESISTOR
-    # The bar is drawn as straight series pieces hanging from the rail channel, joined at alternate
-    # ends, so that both heads meet the tracks at the top. LVS merges the pieces again.
+    # The bar hangs from the rail channel in series pieces, so that both heads meet the tracks at the top.
     bar = snap(rz_l / rz_bars)
-    bar_pitch = snap(rz_w + 1.0)
     x_rz = snap(max(x_out, tail.right) + 1.5)
     bar_top = snap(y_first_top - 0.28)
     bar_bottom = snap(bar_top - bar)
-    for index in range(rz_bars):
-        draw.device("rppd", snap(x_rz + index * bar_pitch), bar_bottom, w=f"{rz_w:g}u", l=f"{bar:g}u", b=0)
-    for index in range(rz_bars - 1):
-        x1 = snap(x_rz + index * bar_pitch + 0.02)
-        x2 = snap(x_rz + (index + 1) * bar_pitch + rz_w - 0.02)
-        if index % 2 == 0:
-            plan.box("Metal1", x1, bar_bottom - 0.43, x2, bar_bottom - 0.13)
-        else:
-            plan.box("Metal1", x1, bar_top + 0.13, x2, bar_top + 0.43)
+    bar_pitch = plan.bar_chain("rppd", x_rz, bar_bottom, rz_w, bar, rz_bars, heads_up=True)
     y_head = snap(bar_top + 0.28)
     plan.via12(x_rz + rz_w / 2, y_head)
     plan.extend("first_top", snap(x_rz + rz_w / 2))
@@ -352,14 +373,7 @@ def floorplan(sizes):
     # and are joined in Metal1.
     width = snap(max(sink.right, x_cc + cc + 0.6) + TGO_X + 0.5 + RING)
     height = snap(max(well_top + 0.5, y_cc + cc + 0.6 + 0.5) + RING)
-    plan.tie("ptap1", 0, 0, width, RING)
-    plan.tie("ptap1", 0, height - RING, width, height)
-    for x in (0, width - RING):
-        plan.tie("ptap1", x, RING + TAP_GAP, x + RING, height - RING - TAP_GAP)
-        plan.box("pSD", x - 0.03, RING, x + RING + 0.03, RING + TAP_GAP)
-        plan.box("pSD", x - 0.03, height - RING - TAP_GAP, x + RING + 0.03, height - RING)
-        plan.box("Metal1", x + 0.08, 0.08, x + RING - 0.08, RING + TAP_GAP + 0.5)
-        plan.box("Metal1", x + 0.08, height - RING - TAP_GAP - 0.5, x + RING - 0.08, height - 0.08)
+    ring(plan, width, height)
     for y, right in ((tie_a, width - RING), (tie_b, tail.right + 1.0)):
         plan.tie("ptap1", RING + TAP_GAP, y, right - TAP_GAP, y + RING)
         plan.box("pSD", RING, y - 0.03, RING + TAP_GAP, y + RING + 0.03)

@@ -1,4 +1,4 @@
-from amplifier import DUMMY_GAP, RING, TAP_GAP, TGO_X, TGO_Y, Floorplan, Row, matched_row, snap
+from amplifier import DUMMY_GAP, RING, TGO_X, TGO_Y, Floorplan, Row, matched_row, ring, snap
 
 # SIZES
 DIODE = (2.0, 4.0)  # finger width and length of XMref, four fingers
@@ -12,18 +12,6 @@ PAD = 0.7  # intermediate metal pads of a via stack, for the minimum area
 def pads(plan, x, y, metals):
     for metal in metals:
         plan.box(metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-
-
-def ring(plan, width, height):
-    """A ptap1 ring whose strips keep a gap at the corners and are joined there in Metal1."""
-    plan.tie("ptap1", 0, 0, width, RING)
-    plan.tie("ptap1", 0, height - RING, width, height)
-    for x in (0, width - RING):
-        plan.tie("ptap1", x, RING + TAP_GAP, x + RING, height - RING - TAP_GAP)
-        plan.box("pSD", x - 0.03, RING, x + RING + 0.03, RING + TAP_GAP)
-        plan.box("pSD", x - 0.03, height - RING - TAP_GAP, x + RING + 0.03, height - RING)
-        plan.box("Metal1", x + 0.08, 0.08, x + RING - 0.08, RING + TAP_GAP + 0.5)
-        plan.box("Metal1", x + 0.08, height - RING - TAP_GAP - 0.5, x + RING - 0.08, height - 0.08)
 
 
 def bias():
@@ -54,21 +42,10 @@ def bias():
         plan.track("iref", y_iref, diode.gate(index), diode.gate(index + 1))
 
     # FILTER RESISTOR
-    # Straight rhigh bars in series, joined at alternate ends. LVS merges them into the one
-    # resistor of the schematic.
     bar = snap(BAR_LENGTH / BARS)
-    pitch = snap(BAR_WIDTH + 1.0)
     bar_bottom = snap(y_vbn + 0.85)
     bar_top = snap(bar_bottom + bar)
-    for index in range(BARS):
-        draw.device("rhigh", snap(x_left + index * pitch), bar_bottom, w=f"{BAR_WIDTH:g}u", l=f"{bar:g}u", b=0)
-    for index in range(BARS - 1):
-        x1 = snap(x_left + index * pitch + 0.02)
-        x2 = snap(x_left + (index + 1) * pitch + BAR_WIDTH - 0.02)
-        if index % 2 == 0:
-            plan.box("Metal1", x1, bar_top + 0.13, x2, bar_top + 0.43)
-        else:
-            plan.box("Metal1", x1, bar_bottom - 0.43, x2, bar_bottom - 0.13)
+    pitch = plan.bar_chain("rhigh", x_left, bar_bottom, BAR_WIDTH, bar, BARS, heads_up=False)
     y_head = snap(bar_bottom - 0.28)
     x_first = snap(x_left + BAR_WIDTH / 2)
     x_last = snap(x_left + (BARS - 1) * pitch)

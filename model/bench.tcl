@@ -101,7 +101,7 @@ foreach gain {1 2 4 8} {
 
 # MODEL
 set image [file join $dir tones.vvp]
-run iverilog.log iverilog -g2012 -I $dir -o $image \
+run iverilog.log iverilog -g2012 -I $dir -I [file join $root model] -o $image \
     [file join $root model artpga_model.sv] [file join $root model tones.sv]
 figures [run tones.log vvp -n $image] model
 if {![info exists model(model_bw_g8_khz)]} {

@@ -10,6 +10,7 @@ module step;
   localparam real HEIGHT = 0.7;              // output step, V
   localparam real SETTLE_NS = 20e3;
   localparam real CHECK_NS = 1e3;
+  localparam real HOLD_LIMIT_NS = 1e6;
   localparam real RECORD_NS = 40e3;
   localparam real ROW_NS = 20.0;
   localparam real BAND = 1e-3;
@@ -25,15 +26,9 @@ module step;
   string path;
   integer csv, code, gain, count, n, row, last_out;
   real wave [];
-  real earlier, initial_out, final_out, height, peak, time10, time90, overshoot, settle;
+  real initial_out, final_out, height, peak, time10, time90, overshoot, settling;
 
-  function automatic bit bad(input real value);
-    return value != value || value > 1e30 || value < -1e30;
-  endfunction
-
-  function automatic integer steps(input real time_ns);
-    return $rtoi(time_ns / STEP_NS + 0.5);
-  endfunction
+  `include "bench_settle.svh"
 
   // first crossing of a level, interpolated, in ns after the step
   function automatic real crossing(input real level);
@@ -68,13 +63,7 @@ module step;
 
       // START LEVEL
       vin = VREF + START / gain;
-      repeat (steps(SETTLE_NS - CHECK_NS)) #(STEP_NS);
-      earlier = vout;
-      repeat (steps(CHECK_NS)) #(STEP_NS);
-      initial_out = vout;
-      if (bad(initial_out) || initial_out - earlier > 1e-6 || earlier - initial_out > 1e-6)
-        $fatal(1, "step: gain %0d not settled before the step (%g V, then %g V)",
-               gain, earlier, initial_out);
+      settle("step", initial_out);
 
       // STEP AND RECORD
       vin = VREF + (START + HEIGHT) / gain;
@@ -103,12 +92,12 @@ module step;
       time10 = crossing(initial_out + 0.1 * height);
       time90 = crossing(initial_out + 0.9 * height);
       overshoot = peak > final_out ? 100.0 * (peak - final_out) / height : 0.0;
-      settle = (last_out + 2) * STEP_NS;
+      settling = (last_out + 2) * STEP_NS;
 
       $display("step_gain_g%0d = %.6g", gain, height / (HEIGHT / gain));
       $display("step_rise_g%0d_ns = %.4g", gain, time90 - time10);
       $display("step_overshoot_g%0d_pct = %.4g", gain, overshoot);
-      $display("step_settle_g%0d_us = %.4g", gain, settle / 1e3);
+      $display("step_settle_g%0d_us = %.4g", gain, settling / 1e3);
 
       // CURVE
       $fdisplay(csv, "%0d,%.4f,%.6f", gain, 0.0, initial_out);

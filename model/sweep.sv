@@ -14,6 +14,7 @@ module sweep;
   localparam real AMPLITUDE = 0.05;          // output amplitude, V
   localparam real SETTLE_NS = 20e3;
   localparam real CHECK_NS = 1e3;
+  localparam real HOLD_LIMIT_NS = 1e6;
   localparam real MEASURE_NS = 5e3;
   localparam real TWO_PI = 6.283185307179586;
   localparam real DB_3 = 3.0;
@@ -31,13 +32,8 @@ module sweep;
   real out_low, out_dc, dc_db, freq, magnitude, phase, previous_phase;
   real db, previous_db, previous_freq, peak_db, bandwidth;
 
-  function automatic bit bad(input real value);
-    return value != value || value > 1e30 || value < -1e30;
-  endfunction
-
-  function automatic integer steps(input real time_ns);
-    return $rtoi(time_ns / STEP_NS + 0.5);
-  endfunction
+  `include "bench_settle.svh"
+  `include "bench_tone.svh"
 
   // The -3 dB point is interpolated in power loss against frequency squared, which
   // is exact for one pole. At 50 points a decade a peaked roll-off comes within 0.1%.
@@ -47,40 +43,8 @@ module sweep;
 
   // DC LEVEL
   task automatic hold(input real level, output real out);
-    real earlier;
     vin = VREF + level / gain;
-    repeat (steps(SETTLE_NS - CHECK_NS)) #(STEP_NS);
-    earlier = vout;
-    repeat (steps(CHECK_NS)) #(STEP_NS);
-    out = vout;
-    if (bad(out) || out - earlier > 1e-6 || earlier - out > 1e-6)
-      $fatal(1, "sweep: gain %0d output not settled (%g V, then %g V)", gain, earlier, out);
-  endtask
-
-  // ONE TONE
-  task automatic tone(input real freq_hz, output real gain_vv, output real phase_deg);
-    real period_ns, settle_ns, angle, sum_sin, sum_cos, amplitude_in;
-    integer settle, measure, n;
-    period_ns = 1e9 / freq_hz;
-    settle_ns = 3 * period_ns > SETTLE_NS ? 3 * period_ns : SETTLE_NS;
-    settle = steps(settle_ns);
-    measure = steps(period_ns * $ceil(MEASURE_NS / period_ns));
-    amplitude_in = AMPLITUDE / gain;
-    sum_sin = 0.0;
-    sum_cos = 0.0;
-    for (n = 1; n <= settle + measure; n++) begin
-      angle = TWO_PI * n * STEP_NS / period_ns;
-      vin = VREF + (LEVEL + AMPLITUDE * $sin(angle)) / gain;
-      #(STEP_NS);
-      if (n > settle) begin
-        sum_sin += (vout - out_dc) * $sin(angle);
-        sum_cos += (vout - out_dc) * $cos(angle);
-      end
-    end
-    gain_vv = 2.0 * $sqrt(sum_sin * sum_sin + sum_cos * sum_cos) / measure / amplitude_in;
-    phase_deg = $atan2(sum_cos, sum_sin) * 360.0 / TWO_PI;
-    if (bad(gain_vv) || gain_vv <= 0.0)
-      $fatal(1, "sweep: gain %0d, no response measured at %g Hz", gain, freq_hz);
+    settle("sweep", out);
   endtask
 
   initial begin
@@ -115,7 +79,7 @@ module sweep;
       previous_phase = 0.0;
       for (k = 0; k < points; k++) begin
         freq = START_HZ * 10.0 ** (1.0 * k / POINTS_PER_DECADE);
-        tone(freq, magnitude, phase);
+        tone(freq, LEVEL / gain, AMPLITUDE / gain, out_dc, magnitude, phase);
         while (phase - previous_phase > 180.0)
           phase -= 360.0;
         while (phase - previous_phase < -180.0)

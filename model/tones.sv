@@ -27,59 +27,14 @@ module tones;
     .vin(vin), .vref(vref), .g0(g0), .g0b(g0b), .g1(g1), .g1b(g1b), .vout(vout));
 
   real out_low, out_dc, gain_dc, target;
-  real low, high, middle, gain_low, gain_high, gain_middle;
+  real low, high, middle, gain_low, gain_high, gain_middle, phase;
 
-  function automatic bit bad(input real value);
-    return value != value || value > 1e30 || value < -1e30;
-  endfunction
+  `include "bench_settle.svh"
+  `include "bench_tone.svh"
 
-  function automatic integer steps(input real time_ns);
-    return $rtoi(time_ns / STEP_NS + 0.5);
-  endfunction
-
-  // DC LEVEL
-  // Held for SETTLE_NS, then for as long as VOUT still moves 1 uV in CHECK_NS, up to
-  // HOLD_LIMIT_NS, so that a slower set of poles is still measured.
   task automatic hold(input real level, output real out);
-    real earlier, held_ns;
     vin = VREF + level;
-    repeat (steps(SETTLE_NS - CHECK_NS)) #(STEP_NS);
-    held_ns = SETTLE_NS;
-    earlier = vout;
-    repeat (steps(CHECK_NS)) #(STEP_NS);
-    out = vout;
-    while (!bad(out) && (out - earlier > 1e-6 || earlier - out > 1e-6) && held_ns < HOLD_LIMIT_NS) begin
-      earlier = vout;
-      repeat (steps(CHECK_NS)) #(STEP_NS);
-      out = vout;
-      held_ns += CHECK_NS;
-    end
-    if (bad(out) || out - earlier > 1e-6 || earlier - out > 1e-6)
-      $fatal(1, "tones: output not settled at input %g V (%g V, then %g V)", VREF + level, earlier, out);
-  endtask
-
-  // ONE TONE
-  task automatic tone(input real freq_hz, output real gain);
-    real period_ns, settle_ns, phase, sum_sin, sum_cos;
-    integer settle, measure, n;
-    period_ns = 1e9 / freq_hz;
-    settle_ns = 3 * period_ns > SETTLE_NS ? 3 * period_ns : SETTLE_NS;
-    settle = steps(settle_ns);
-    measure = steps(period_ns * $ceil(MEASURE_NS / period_ns));
-    sum_sin = 0.0;
-    sum_cos = 0.0;
-    for (n = 1; n <= settle + measure; n++) begin
-      phase = TWO_PI * n * STEP_NS / period_ns;
-      vin = VREF + LEVEL + AMPLITUDE * $sin(phase);
-      #(STEP_NS);
-      if (n > settle) begin
-        sum_sin += (vout - out_dc) * $sin(phase);
-        sum_cos += (vout - out_dc) * $cos(phase);
-      end
-    end
-    gain = 2.0 * $sqrt(sum_sin * sum_sin + sum_cos * sum_cos) / measure / AMPLITUDE;
-    if (bad(gain))
-      $fatal(1, "tones: no gain measured at %g Hz", freq_hz);
+    settle("tones", out);
   endtask
 
   // The bench runs half a step after the model, so every input is set half a step
@@ -99,8 +54,8 @@ module tones;
     // BRACKET
     low = LOW_HZ;
     high = HIGH_HZ;
-    tone(low, gain_low);
-    tone(high, gain_high);
+    tone(low, LEVEL, AMPLITUDE, out_dc, gain_low, phase);
+    tone(high, LEVEL, AMPLITUDE, out_dc, gain_high, phase);
     if (!(gain_low > target && gain_high < target))
       $fatal(1, "tones: no -3 dB point between %g and %g Hz (gains %g and %g, target %g)",
              low, high, gain_low, gain_high, target);
@@ -108,7 +63,7 @@ module tones;
     // BISECTION IN LOG FREQUENCY
     while (high / low > 1.001) begin
       middle = $sqrt(low * high);
-      tone(middle, gain_middle);
+      tone(middle, LEVEL, AMPLITUDE, out_dc, gain_middle, phase);
       if (gain_middle > target)
         low = middle;
       else

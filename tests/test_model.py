@@ -34,7 +34,7 @@ def simulate(folder, bench, fit_text, step_ns=None, parameters=None, source=None
     overrides = dict(parameters or {})
     if step_ns is not None:
         overrides["STEP_NS"] = step_ns
-    command = ["iverilog", "-g2012", "-I", str(include), "-o", str(folder / "bench.vvp")]
+    command = ["iverilog", "-g2012", "-I", str(include), "-I", str(MODEL), "-o", str(folder / "bench.vvp")]
     command += [f"-P{bench}.{name}={value}" for name, value in overrides.items()]
     command += [str(MODEL / "artpga_model.sv"), str(source or MODEL / f"{bench}.sv")]
     compiled = subprocess.run(command, capture_output=True, text=True, timeout=60)
@@ -172,29 +172,23 @@ def test_tones_fail_without_fit(tmp_path):
     assert not run.figures
 
 
-def test_tones_fail_on_truncated_fit(tmp_path):
-    lines = case_text("one_pole").splitlines()
-    run = simulate(tmp_path, "tones", "\n".join(lines[:-1]) + "\n")
-    assert run.returncode != 0
-    assert "FB_POLE2_G8_HZ" in run.output
-    assert not run.figures
+def truncated(text):
+    return "\n".join(text.splitlines()[:-1]) + "\n"
 
 
-def test_tones_fail_on_unstable_loop(tmp_path):
-    text = case_text("one_pole").replace("FB_GAIN_G8 = 1.25000e-01", "FB_GAIN_G8 = -1.25000e-01")
-    assert "FB_GAIN_G8 = -1.25000e-01" in text
+# A truncated fit, a loop with positive feedback, and a closed loop near 125 MHz,
+# above the highest tone.
+@pytest.mark.parametrize("change, message", [
+    (truncated, "FB_POLE2_G8_HZ"),
+    (lambda text: text.replace("FB_GAIN_G8 = 1.25000e-01", "FB_GAIN_G8 = -1.25000e-01"), "not settled"),
+    (lambda text: text.replace("POLE1_G8_HZ = 1.00000e+01", "POLE1_G8_HZ = 1.00000e+04"), "no -3 dB point"),
+])
+def test_tones_fail_on_broken_fit(tmp_path, change, message):
+    text = change(case_text("one_pole"))
+    assert text != case_text("one_pole")
     run = simulate(tmp_path, "tones", text)
     assert run.returncode != 0
-    assert "not settled" in run.output
-    assert not run.figures
-
-
-def test_tones_fail_without_bracket(tmp_path):
-    text = case_text("one_pole").replace("POLE1_G8_HZ = 1.00000e+01", "POLE1_G8_HZ = 1.00000e+04")
-    assert "POLE1_G8_HZ = 1.00000e+04" in text
-    run = simulate(tmp_path, "tones", text)
-    assert run.returncode != 0
-    assert "no -3 dB point" in run.output
+    assert message in run.output
     assert not run.figures
 
 
@@ -235,7 +229,7 @@ def test_step_needs_output_file(tmp_path):
     include.mkdir()
     (include / "artpga_fit.svh").write_text(case_text("one_pole"))
     program = tmp_path / "step.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(include), "-o", str(program),
+    subprocess.run(["iverilog", "-g2012", "-I", str(include), "-I", str(MODEL), "-o", str(program),
                     str(MODEL / "artpga_model.sv"), str(MODEL / "step.sv")], check=True)
     result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=60)
     assert result.returncode != 0

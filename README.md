@@ -94,8 +94,9 @@ A run of 300 samples at tt with every cell extracted puts the gain-8 error of th
 samples between -0.56% and +0.58% (mean and three sigma, sigma 0.19%), inside the
 0.6% that the plan budgets, and the offset between -6.1 and +5.9 mV (`signoff sim
 signoff/artpga.toml offset --corner tt --samples 300`). The 40 samples of the own
-rows draw a different set since the bias cell was drawn, and read up to 0.68% at
-ss_cold, against 0.49% before.
+rows read up to 0.68% (ss_cold), against 0.49% before the bias cell was drawn. A
+sigma taken from 40 samples scatters by about 11%, and this one reads 17% above the
+300-sample figure.
 
 Every device of the OTA and the buffer stays in saturation at both ends of the
 output range at every corner. The least margin (|VDS| above VDSAT) is 262 mV, on

@@ -8,8 +8,8 @@ chip's ADC. It is built from sg13_hv devices of IHP SG13G2 and draws 16.7 uA fro
 the 3.3 V rail at typical, its 1 uA reference current included.
 
 - Gains 1, 2, 4 and 8, set by two bits and their complements
-- Untrimmed gain error at gain 8 within 0.5% and offset within 6.6 mV, mean and three
-  sigma of mismatch at every corner
+- Untrimmed gain error at gain 8 within 0.7% and offset within 6.2 mV (mean and three
+  sigma of 40 mismatch samples, every corner)
 - Gain-8 bandwidth of 158 kHz or more into 2 pF
 - Buffered feedback: the ladder is driven by a unity-gain buffer, so the input reaches
   the output only through the amplifier
@@ -206,54 +206,77 @@ Model records
 
 Records too long for CI run the model alone at one corner, with the fit that the
 model bench makes there: ``make model-sweep`` (50 points a decade from 10 kHz to
-20 MHz at each gain, 2 ns step) and ``make model-step`` (VOUT from 1.6 to 2.3 V at
-each gain). At tt they gave the figures below. The transistors' column is the
-closed-loop .ac of the extracted cells from the same model bench run, at
-VOUT = 2.0 V.
+20 MHz at each gain, 2 ns step) and ``make model-step`` (VOUT from 2.00 to 2.01 V at
+each gain, 1 ns step). The transistors' figures come from the same model bench run
+(closed-loop .ac at VOUT = 2.0 V) and from the small_step bench (``make bench
+BENCH=small_step``, the same 10 mV step through 10 kOhm with a 1 ns edge), both on
+the extracted cells at tt.
 
-.. list-table::
+.. list-table:: Closed-loop -3 dB frequency at tt (kHz)
    :header-rows: 1
 
    * - Gain
-     - -3 dB, extracted (kHz)
-     - -3 dB, model (kHz)
-     - Peaking, model (dB)
-     - Rise 10 to 90%, model (ns)
-     - Overshoot, model (%)
-     - Settling to 0.1%, model (us)
+     - Extracted
+     - Model
    * - 1
      - 2746
      - 2782
-     - 0
-     - 123
-     - 2.6
-     - 0.43
    * - 2
      - 1042
      - 1062
-     - 0
-     - 320
-     - 0.34
-     - 1.26
    * - 4
      - 452.7
      - 457.0
-     - 0
-     - 760
-     - 0
-     - 2.37
    * - 8
      - 209.8
      - 209.6
+
+Neither shows peaking. At gains 1 and 2 the model reads 1.3 to 1.9% wide, because
+the open loop is fitted only up to 10 MHz and the feedback up to three times each
+loop's crossover.
+
+.. list-table:: 10 mV output step at tt
+   :header-rows: 1
+
+   * - Gain
+     - Rise 10 to 90%, extracted (ns)
+     - Rise, model (ns)
+     - Overshoot, extracted (%)
+     - Overshoot, model (%)
+     - Settling to 0.1%, extracted (us)
+     - Settling, model (us)
+   * - 1
+     - 125
+     - 123
+     - 2.3
+     - 2.6
+     - 0.50
+     - 0.43
+   * - 2
+     - 323
+     - 320
+     - 0.86
+     - 0.34
+     - 1.88
+     - 1.26
+   * - 4
+     - 765
+     - 760
      - 0
+     - 0
+     - 2.32
+     - 2.37
+   * - 8
+     - 1661
      - 1663
      - 0
+     - 0
+     - 5.24
      - 5.26
 
-At gains 1 and 2 the model reads 1.3 to 1.9% wide, because the open loop is fitted
-only up to 10 MHz and the feedback up to three times each loop's crossover. The
-step is a small-signal answer. The transistors slew on a 0.7 V step, which the
-model does not show, and no transistor step was run for this table.
+The rise times agree within 2%. At gain 2 the transistors settle later, through a
+0.9% overshoot that the model reads as 0.3%. A large step slews on the transistors,
+which the model does not show.
 
 Layout
 ------

@@ -301,3 +301,12 @@ by more than 1 uV in the last microsecond. With the OTA's Miller capacitor doubl
 (the model fault) the gain-8 loop is half as fast, and the bench stopped at four
 corners before measuring anything, which signoff rightly refused as a catch. The
 bench now holds a level until it settles, up to 1 ms.
+
+Bias row at the cold corner
+---------------------------
+
+The first row of the bias cell held VBN between 0.63 and 0.68 V at tt, ss_hot and
+ff_cold. VBN rises to 0.756 V at ss_cold, so the window said nothing about the
+corner where the tail has the least headroom. The row now takes the OTA's tail copy
+at 0.35 V of drain, which reads 1.946 to 1.970 uA over the five corners against 1.9
+to 2.1 uA, and the bias configuration runs ss_cold and ss_bcs_hot as well.

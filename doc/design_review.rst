@@ -11,11 +11,14 @@ the plan for the drawn core gave R16 to R25. The plan as changed by the drawing 
 buffer's 5 uA stage, the buffer loop closed at DC only, the floorplans, the kept
 shunt grading, the analog configurations, the own rule measurements and the layout
 fault) was reviewed once more from the requirements and the plan alone, which gave
-R26 to R31. Each row below gives the failing case,
+R26 to R31. The plan as changed by the model, its fit and bench, the drawn bias cell
+and the datasheet was reviewed in the same way, which gave R32 to R38. Each row
+below gives the failing case,
 its severity, the fix or the reason for none, the test or run that covers it, and
 the result so far. Results name the bench and corner that gave them, from ``signoff
 run signoff/artpga.toml`` on the schematic netlists up to R15 unless a row says
-otherwise, and with the OTA, buffer and ladder extracted from R16 on.
+otherwise, with the OTA, buffer and ladder extracted from R16 on, and with all four
+cells extracted from R32 on.
 
 .. list-table::
    :header-rows: 1
@@ -360,3 +363,73 @@ otherwise, and with the OTA, buffer and ladder extracted from R16 on.
      - tests/test_rules.py
      - The drawn cells print "no places" for TopMetal2 and have places on Metal1
        (OTA and buffer) or on Metal2, Metal3 and Metal5 (ladder).
+   * - R32
+     - ss_hot and ff_cold. A buffer of 2 uA and 0.4 pF reaches at most 9.2 and
+       17.4 MHz, 7.5 and 8.25 times the gain-1 crossovers, under the 8.5 that keeps
+       its lag within 7 deg.
+     - major
+     - None needed. The plan's 0.4 pF is older than the cell, which has 0.29 pF
+       and a 5 uA second stage, and the lag itself is what the loop bench holds.
+     - loop: buffer_lag_deg at the five corners
+     - 6.35 (ss_cold) to 6.74 deg (ss_bcs_hot) at gain 1, VOUT at 1.3 V. The
+       loop margin rows are met (59.9 deg worst).
+   * - R33
+     - ss_cold. VBN at 1 uA is 0.756 V, outside the bias row's 0.63 to 0.68 V
+       window, and the row runs only at tt, ss_hot and ff_cold, so it either
+       fails at ss_cold or never sees the corner with the least tail headroom.
+     - major
+     - The row is now the OTA's tail copy at 0.35 V of drain, 1.9 to 2.1 uA, and
+       signoff/artpga_bias.toml adds ss_cold and ss_bcs_hot.
+     - bias_tail_ua (bias_block) at the five corners
+     - 1.946 uA (ss_cold) to 1.970 uA (ss_hot and ss_bcs_hot), extracted.
+   * - R34
+     - tt. The model's step record from 1.6 to 2.3 V is large-signal. The
+       OTA slews near 0.9 V/us while the linear model rises at up to 12 V/us,
+       and no transistor step is compared.
+     - major
+     - The model's step is 10 mV (2.00 to 2.01 V), and a transistor bench,
+       small_step, runs the same step at each gain.
+     - make model-step, small_step at tt, test_small_step in
+       tests/test_benches.py
+     - Rise times agree within 2% at every gain. Settling to 0.1% reads 0.43
+       against 0.50 us at gain 1 and 1.26 against 1.88 us at gain 2 (model
+       against extracted).
+   * - R35
+     - A response cut at 0.3, 1 or 3 MHz still fits within the 0.05 residual
+       bound, so the bound cannot be what refuses a truncated file, and a tone
+       search could return the edge of its bracket.
+     - major
+     - The reader refuses a short or garbled line, a non-finite value and falling
+       frequencies. The fit refuses a sweep that ends below its band (10 MHz for
+       A, three times the crossover for B) or starts above 1 Hz. The tone bench
+       and the transistors' measure fail when the -3 dB point is not bracketed.
+     - tests/test_fit.py (truncated line, short band, late start, garbled),
+       tests/test_model.py (no -3 dB point)
+     - Each case fails with its message, as required.
+   * - R36
+     - tt. The supply budget of 15.0 uA assumes a 4 uA buffer sink, but the sink
+       copies 5.29 uA, which makes 16.6 uA.
+     - minor
+     - None needed. The plan's budget is older than the 5 uA stage (R21), and the
+       supply row holds the whole amplifier.
+     - supply_current_ua at tt
+     - 16.7 uA, extracted, against 20 uA.
+   * - R37
+     - The datasheet could call a figure extracted by the layout keys alone,
+       although the top's wiring is an estimate, and takes min and max over IREF
+       runs that the plan places outside CI.
+     - minor
+     - None needed. The table takes each row's netlist from values.csv, calls it
+       extracted only when every leaf cell is drawn and refuses a mix, and the
+       datasheet states that the top's wiring is estimated. The IREF rows are CI
+       rows of signoff/artpga.toml, so their values are in values.csv.
+     - tests/test_datasheet.py
+     - A partly drawn library and mixed netlists are refused.
+   * - R38
+     - 40 samples. With 0.4% of nominal gain error, three sigma of 0.586% leaves
+       the gain-8 error 0.014% inside 1%.
+     - minor
+     - None needed. The nominal gain-8 error is 0.010%, not 0.4%.
+     - gain_error_g8_sample_pct at the five corners, offset at tt with 300
+       samples
+     - -0.68% (ss_cold, 40 samples) and -0.56 to +0.58% (tt, 300 samples).

@@ -17,6 +17,10 @@ MIN_POINTS = 10
 # the input signal couples into INN through the pair's gate capacitance and lifts
 # the measured |B| far above 1/G from about 10 MHz.
 OPEN_LOOP_TOP_HZ = 10e6
+
+# A sweep that starts above 1 Hz misses ADMO and the first pole (a few hertz), and the
+# fit would extrapolate them, so it is refused as cut short.
+OPEN_LOOP_BOTTOM_HZ = 1.0
 FEEDBACK_SPAN = 3.0
 
 # A fit is rejected when the RMS of the complex log error, log(model / data) with
@@ -160,6 +164,9 @@ def open_loop_start(freq, response, poles):
 
 def fit_open_loop(freq, response, poles=4, start=None, top=OPEN_LOOP_TOP_HZ):
     """Fits ADMO and real poles to A up to top; returns (admo, poles_hz ascending)."""
+    if freq[0] > OPEN_LOOP_BOTTOM_HZ * (1 + 1e-9):
+        raise FitError(f"sweep starts at {freq[0]:.4g} Hz, above {OPEN_LOOP_BOTTOM_HZ:g} Hz, "
+                       "so ADMO and the first pole are not seen")
     freq, response = cut_band(freq, response, top)
     if start is None:
         start = open_loop_start(freq, response, poles)

@@ -1,4 +1,4 @@
-// Output step of artpga_model from 1.6 to 2.3 V at each gain.
+// Small-signal output step of artpga_model, 2.00 to 2.01 V, at each gain.
 `timescale 1ns / 1ps
 
 module step;
@@ -6,8 +6,8 @@ module step;
   parameter real STEP_NS = 1.0;
 
   localparam real VREF = 1.3;
-  localparam real START = 0.3;               // output above VREF before the step, V
-  localparam real HEIGHT = 0.7;              // output step, V
+  localparam real START = 0.7;               // output above VREF before the step, V
+  localparam real HEIGHT = 0.01;             // output step, V, small against the slew of the transistors
   localparam real SETTLE_NS = 20e3;
   localparam real CHECK_NS = 1e3;
   localparam real HOLD_LIMIT_NS = 1e6;

@@ -209,3 +209,38 @@ def test_noise_takes_worst_gain_in_both_orders(tmp_path, rnoise, worst_gain):
     for gain, density in expected.items():
         assert figures[f"noise_10k_g{gain}_nv"] == pytest.approx(density, rel=0.01)
     assert figures["noise_10k_nv"] == pytest.approx(expected[worst_gain], rel=0.01)
+
+
+# SMALL STEP
+
+def step_figures(gain, p=DEFAULTS):
+    """Rise time (ns), overshoot (%) and settling to 0.1% (us) of the stand-ins' closed loop."""
+    from scipy import signal
+
+    def two_pole_tf(dc, pole1, pole2):
+        w1, w2 = 2 * math.pi * pole1, 2 * math.pi * pole2
+        return np.array([dc]), np.polymul([1 / w1, 1], [1 / w2, 1])
+
+    ota_num, ota_den = two_pole_tf(p["sa_gain"], p["sa_p1"], p["sa_p2"])
+    buffer_num, buffer_den = two_pole_tf(p["sb_gain"], p["sb_p1"], p["sb_p2"])
+    # H = A / (1 + A Ab / ((1 + Ab) G)), with A = a/d and Ab = b/e
+    numerator = np.polymul(ota_num, np.polyadd(buffer_den, buffer_num)) * gain
+    denominator = np.polyadd(np.polymul(ota_den, np.polyadd(buffer_den, buffer_num)) * gain,
+                             np.polymul(ota_num, buffer_num))
+    time = np.linspace(0, 14e-6, 700001)
+    _, response = signal.step(signal.lti(numerator, denominator), T=time)
+    final = response[-1]
+    rise = time[np.argmax(response >= 0.9 * final)] - time[np.argmax(response >= 0.1 * final)]
+    overshoot = max(0.0, 100 * (response.max() - final) / final)
+    outside = np.nonzero(np.abs(response - final) > 1e-3 * final)[0]
+    return rise * 1e9, overshoot, time[outside[-1]] * 1e6
+
+
+def test_small_step(tmp_path):
+    figures, log = run_bench("small_step", tmp_path)
+    for gain in (1, 8):
+        rise, overshoot, settle = step_figures(gain)
+        assert figures[f"step_gain_g{gain}"] == pytest.approx(gain, rel=0.005), log
+        assert figures[f"step_rise_g{gain}_ns"] == pytest.approx(rise, rel=0.02)
+        assert figures[f"step_overshoot_g{gain}_pct"] == pytest.approx(overshoot, abs=0.3)
+        assert figures[f"step_settle_g{gain}_us"] == pytest.approx(settle, rel=0.05)

@@ -64,6 +64,13 @@ def test_fit_rejects_sweep_short_of_band():
         fit.fit_open_loop(freq, response)
 
 
+def test_fit_rejects_sweep_that_starts_late():
+    freq, response = case("late_start")
+    assert freq[0] == pytest.approx(1e3)
+    with pytest.raises(fit.FitError, match="starts at"):
+        fit.fit_open_loop(freq, response)
+
+
 # FITS
 
 def test_four_pole_recovered():

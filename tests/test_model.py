@@ -207,8 +207,8 @@ def test_step_one_pole(runs):
     assert list(run.table[0]) == ["gain", "time_us", "vout_v"]
     for gain in GAINS:
         curve = [row for row in run.table if int(row["gain"]) == gain]
-        assert float(curve[0]["vout_v"]) == pytest.approx(1.6, abs=1e-3)
-        assert float(curve[-1]["vout_v"]) == pytest.approx(2.3, abs=1e-3)
+        assert float(curve[0]["vout_v"]) == pytest.approx(2.0, abs=1e-3)
+        assert float(curve[-1]["vout_v"]) == pytest.approx(2.01, abs=1e-3)
         assert 1000 <= len(curve) <= 5000
 
 

@@ -51,6 +51,7 @@ def main():
     index_1mhz = int(np.searchsorted(FREQUENCY, 1e6))
     write("fit_truncated_line.txt", four_pole[:index_1mhz] + [four_pole[index_1mhz][:30]])
     write("fit_short_band.txt", four_pole[:index_1mhz + 1])
+    write("fit_late_start.txt", four_pole[int(np.searchsorted(FREQUENCY, 1e3)):])
     write("fit_empty.txt", [])
     garbled = list(four_pole)
     garbled[100] = " ".join(garbled[100].split()[:1] + ["1.6O39e+03", "-2.2e+01"])

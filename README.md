@@ -119,7 +119,7 @@ planted layout fault (a tap strap one head off, which LVS refuses).
 
 | Cell | Block row | Limit | Worst (corner) | LU.b distance (um) | Wide-line spacing margin (um) | Metal over rhigh (um2) |
 |---|---|---|---|---|---|---|
-| artpga_bias | VBN at 1 uA, loaded with the amplifiers' tail and sink gates (V) | 0.63 to 0.68 | 0.651 to 0.660 | 3.0 | 0.21 | |
+| artpga_bias | OTA tail copy at 0.35 V of drain, 1 uA into IREF (uA), five corners | 1.9 to 2.1 | 1.946 (ss_cold) | 3.0 | 0.21 | |
 | artpga_ota | DC gain in unity feedback (dB) | at least 80 | 100.7 (ss_hot) | 12.0 | 0.26 | |
 | artpga_buffer | DC gain in unity feedback (dB) | at least 66 | 79.3 (ss_hot) | 14.0 | 0.26 | |
 | artpga_ladder | gain-2, gain-4 and gain-8 tap ratios at 1.4 MHz against DC (%) | within 20 | -9.5 (ff_cold, gain 2) | 4.6 | 0.16 | 0 |
@@ -170,7 +170,9 @@ Miller capacitor in the schematic and the layout. The model's gain-8 bandwidth t
 falls to 78.7 kHz at ss_hot, and its own row (at least 100 kHz) catches it.
 
 Records too long for CI come from the model (`make model-sweep`, `make model-step`)
-and are in the datasheet.
+and are in the datasheet, beside the transistors' closed loop and their 10 mV step
+(small_step bench). At tt the model's rise times agree with the transistors' within
+2% at every gain.
 
 ## Main curves
 

@@ -16,6 +16,9 @@ the 3.3 V rail at typical, its 1 uA reference current included.
 - No logic and no trim
 - Real-number SystemVerilog model with poles fitted to the transistors at each corner
 
+The figures above come from the sign-off run of the tables below, on the extracted
+cells.
+
 Block diagram
 -------------
 
@@ -300,10 +303,10 @@ Layout
      - 141.8 by 198.6
      - 28166
 
-Each cell is drawn from the kit's PCells by layout/draw.py (``make gds``) and has
-zero DRC errors and an LVS match in its own sign-off configuration. The input pair
-is common-centroid and the ladder is interdigitated with dummies. The top cell that
-joins the four is not drawn.
+Sizes are the bounding boxes of the GDS that ``make gds`` writes. Each cell is drawn
+from the kit's PCells by layout/draw.py and has zero DRC errors and an LVS match in
+its own sign-off configuration. The input pair is common-centroid and the ladder is
+interdigitated with dummies. The top cell that joins the four is not drawn.
 
 .. figure:: layout_artpga_bias.png
 

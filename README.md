@@ -219,7 +219,7 @@ signed off. A run that ends in SIGNOFF OPEN has every failure on the pending lis
 | `make plots` | the curves and layout pictures in doc/ |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`. On a clean
-clone with an empty HOME it took 168 s on 8 cores, the apt packages and the virtual
+clone with an empty HOME it took 266 s on 8 cores, the apt packages and the virtual
 environment included, and ended with exit 0.
 
 ## Documents

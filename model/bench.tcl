@@ -27,15 +27,13 @@ proc figures {text arrayName} {
 }
 
 proc run {log args} {
-    if {[catch {exec {*}$args 2>@1} output]} {
-        set handle [open $log w]
-        puts $handle $output
-        close $handle
-        fail "[lindex $args 0] failed, see $log"
-    }
+    set failed [catch {exec {*}$args 2>@1} output]
     set handle [open $log w]
     puts $handle $output
     close $handle
+    if {$failed} {
+        fail "[lindex $args 0] failed, see $log"
+    }
     return $output
 }
 

@@ -9,15 +9,15 @@ CORNER ?= tt
 	model-fit model-step model-sweep datasheet
 
 # function bench at one corner, printing the settled gains
-sim:
+sim: gds
 	$(SIGNOFF) sim signoff/artpga.toml function --corner $(CORNER)
 
 # one bench at one corner while designing: make bench BENCH=loop CORNER=ss_cold
-bench:
+bench: gds
 	$(SIGNOFF) sim signoff/artpga.toml $(BENCH) --corner $(CORNER)
 
 # one bench at a corner crossing outside CI: make crossing BENCH=buffer_loop CORNER=ss_bcs_hot
-crossing:
+crossing: gds
 	$(SIGNOFF) sim benches/crossings.toml $(BENCH) --corner $(CORNER)
 
 check: test gds signoff pending

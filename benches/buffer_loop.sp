@@ -1,6 +1,7 @@
 artpga feedback buffer in its own broken loop, main loop closed at DC only, gain code 00
 
 .param iref=1u
+.param polarity=0
 .param vlevel=2.0
 .param ctap=0
 
@@ -25,9 +26,16 @@ Rg0b g0bs g0b 1k
 Rg1 g1s g1 1k
 Rg1b g1bs g1b 1k
 
+* CHOP PINS THROUGH 1 KOHM
+* polarity 0 holds CHOP low and CHOPB high, polarity 1 the reverse
+Vchop chops 0 {polarity * vdd}
+Vchopb chopbs 0 {(1 - polarity) * vdd}
+Rchop chops chop 1k
+Rchopb chopbs chopb 1k
+
 * DEVICE
 .include spice/artpga.spice
-Xcore vdd vss iref vref vin g0 g0b g1 g1b vout tap inn fb fbinn artpga_core
+Xcore vdd vss iref vref vin g0 g0b g1 g1b chop chopb vout tap inn fb fbinn artpga_core
 Cadc vout vss 2p
 
 * MAIN LOOP, CLOSED AT DC ONLY

@@ -1,5 +1,6 @@
 artpga_buffer open loop, unity gain, Tian break between out and inn
 .param iref=1u
+.param polarity=0
 .param vin=2.0
 
 * SUPPLIES AND BIAS
@@ -14,8 +15,14 @@ Xbias 0 iref vbn artpga_bias
 VIN vin 0 {vin} ac 0
 Rsource vin inp 1k
 
+* CHOP PINS THROUGH 1 KOHM
+Vchop chops 0 {polarity * vdd}
+Vchopb chopbs 0 {(1 - polarity) * vdd}
+Rchop chops chop 1k
+Rchopb chopbs chopb 1k
+
 * BUFFER AND LOOP BREAK
-Xdut vdd 0 vbn inp inn out artpga_buffer
+Xdut vdd 0 vbn inp inn out chop chopb artpga_buffer
 Vbreak inn out dc 0 ac 1
 Ibreak 0 inn dc 0 ac 0
 

@@ -1,6 +1,7 @@
 artpga input-to-output feedthrough at ten times the gain-1 crossover
 
 .param iref=1u
+.param polarity=0
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -22,9 +23,16 @@ Rg0b g0bs g0b 1k
 Rg1 g1s g1 1k
 Rg1b g1bs g1b 1k
 
+* CHOP PINS THROUGH 1 KOHM
+* polarity 0 holds CHOP low and CHOPB high, polarity 1 the reverse
+Vchop chops 0 {polarity * vdd}
+Vchopb chopbs 0 {(1 - polarity) * vdd}
+Rchop chops chop 1k
+Rchopb chopbs chopb 1k
+
 * DEVICE, MAIN LOOP BROKEN AT THE TAP
 .include spice/artpga.spice
-Xcore vdd vss iref vref vin g0 g0b g1 g1b vout tap inn fb fb artpga_core
+Xcore vdd vss iref vref vin g0 g0b g1 g1b chop chopb vout tap inn fb fb artpga_core
 
 * TIAN PROBE, SHORT AND IDLE FOR THE CLOSED-LOOP RUN
 Vprobe tap inn dc 0 ac 1

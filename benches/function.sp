@@ -2,6 +2,7 @@ artpga function from power-up, four gains at both ends of each input range
 
 .param iref=1u
 .param tramp=10u tseg=25u tstart=20u
+.param polarity=0 tchop=12u
 .param vlow={vref} span=1.3
 
 * SUPPLIES AND REFERENCES
@@ -35,9 +36,16 @@ Rg0b g0bs g0b 1k
 Rg1 g1s g1 1k
 Rg1b g1bs g1b 1k
 
+* CHOP PINS THROUGH 1 KOHM
+* Both pins stay low through the supply ramp and part from tchop on.
+Vchop chops 0 pwl(0 0 {tchop} 0 {tchop+20n} {polarity * vdd})
+Vchopb chopbs 0 pwl(0 0 {tchop} 0 {tchop+20n} {(1 - polarity) * vdd})
+Rchop chops chop 1k
+Rchopb chopbs chopb 1k
+
 * DEVICE AND ADC LOAD
 .include spice/artpga.spice
-Xdut vdd vss iref vref vin g0 g0b g1 g1b vout artpga
+Xdut vdd vss iref vref vin g0 g0b g1 g1b chop chopb vout artpga
 Cadc vout vss 2p
 
 .options method=gear reltol=1e-4

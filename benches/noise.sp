@@ -1,6 +1,7 @@
 artpga input-referred noise at 10 kHz, gains 1 and 8
 
 .param iref=1u
+.param polarity=0
 .param gain=1 bit=0
 
 * SUPPLIES AND REFERENCES
@@ -24,9 +25,16 @@ Rg0b g0bs g0b 1k
 Rg1 g1s g1 1k
 Rg1b g1bs g1b 1k
 
+* CHOP PINS THROUGH 1 KOHM
+* polarity 0 holds CHOP low and CHOPB high, polarity 1 the reverse
+Vchop chops 0 {polarity * vdd}
+Vchopb chopbs 0 {(1 - polarity) * vdd}
+Rchop chops chop 1k
+Rchopb chopbs chopb 1k
+
 * DEVICE AND ADC LOAD
 .include spice/artpga.spice
-Xdut vdd vss iref vref vin g0 g0b g1 g1b vout artpga
+Xdut vdd vss iref vref vin g0 g0b g1 g1b chop chopb vout artpga
 Cadc vout vss 2p
 
 .options method=gear reltol=1e-4

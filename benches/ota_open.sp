@@ -1,5 +1,6 @@
 artpga_ota open loop in unity feedback
 .param iref=1u
+.param polarity=0
 .param vcm=2.0
 .options method=gear reltol=1e-4
 
@@ -9,9 +10,15 @@ Vdd vdd 0 {vdd}
 Iref 0 iref {iref}
 Xbias 0 iref vbn artpga_bias
 
+* CHOP PINS THROUGH 1 KOHM
+Vchop chops 0 {polarity * vdd}
+Vchopb chopbs 0 {(1 - polarity) * vdd}
+Rchop chops chop 1k
+Rchopb chopbs chopb 1k
+
 * AMPLIFIER
 Vin inp 0 {vcm}
-Xota vdd 0 vbn inp inn out artpga_ota
+Xota vdd 0 vbn inp inn out chop chopb artpga_ota
 Cload out 0 2.12p ; ADC 2 pF, buffer input 0.1 pF, wire 20 fF
 
 * LOOP BREAK

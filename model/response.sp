@@ -1,4 +1,5 @@
 .param iref=1u
+.param polarity=0
 * Fit and comparison at one output level, VOUT = 2.0 V
 .param vlevel=2.0
 .param gain=1
@@ -25,9 +26,16 @@ Rg0b g0bs g0b 1k
 Rg1 g1s g1 1k
 Rg1b g1bs g1b 1k
 
+* CHOP PINS THROUGH 1 KOHM
+* polarity 0 holds CHOP low and CHOPB high, polarity 1 the reverse
+Vchop chops 0 {polarity * vdd}
+Vchopb chopbs 0 {(1 - polarity) * vdd}
+Rchop chops chop 1k
+Rchopb chopbs chopb 1k
+
 * DEVICE AND ADC LOAD
 .include spice/artpga.spice
-Xdut vdd vss iref vref vin g0 g0b g1 g1b vout artpga
+Xdut vdd vss iref vref vin g0 g0b g1 g1b chop chopb vout artpga
 Cadc vout vss 2p
 
 .control

@@ -1,5 +1,5 @@
 * artpga_buffer
-.subckt artpga_buffer vdd vss vbn inp inn out
+.subckt artpga_buffer vdd vss vbn inp inn out chop chopb
 
 * INPUT PAIR
 XM1 d1 inn tail vss sg13_hv_nmos w=24u l=1.5u ng=2 ; weak inversion at 1 uA for gm1, 36 um2 a side for offset

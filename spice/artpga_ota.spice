@@ -1,5 +1,5 @@
 * artpga_ota
-.subckt artpga_ota vdd vss vbn inp inn out
+.subckt artpga_ota vdd vss vbn inp inn out chop chopb
 
 * INPUT PAIR
 XM1 mirror inn tail vss sg13_hv_nmos w=20u l=2u ng=2 ; 40 um2 for offset and flicker, weak inversion for gm

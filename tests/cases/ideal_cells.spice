@@ -6,7 +6,7 @@ Rvbn vbn vss 1meg
 .ends artpga_bias
 
 * two poles, DC gain that moves with the input level, offset and supply coupling
-.subckt artpga_ota vdd vss vbn inp inn out
+.subckt artpga_ota vdd vss vbn inp inn out chop chopb
 Bgain n1 vss V = {sa_gain} * (1 + {sa_slope} * (v(inp) - 2.0)) * (v(inp) - v(inn) + {sa_offset})
 R1 n1 n2 1k
 C1 n2 vss {1 / (6.283185307 * 1e3 * sa_p1)}
@@ -18,7 +18,7 @@ Idd vdd vss {sa_idd}
 .ends artpga_ota
 
 * two poles, with a noisy resistor in series with the input
-.subckt artpga_buffer vdd vss vbn inp inn out
+.subckt artpga_buffer vdd vss vbn inp inn out chop chopb
 Rnoise inp in2 {sb_rnoise}
 Bgain m1 vss V = {sb_gain} * (v(in2) - v(inn))
 R1 m1 m2 1k

@@ -310,3 +310,17 @@ ff_cold. VBN rises to 0.756 V at ss_cold, so the window said nothing about the
 corner where the tail has the least headroom. The row now takes the OTA's tail copy
 at 0.35 V of drain, which reads 1.946 to 1.970 uA over the five corners against 1.9
 to 2.1 uA, and the bias configuration runs ss_cold and ss_bcs_hot as well.
+
+Fill blockage and the extraction
+--------------------------------
+
+The first cut drew the kit's no-fill layers (datatype 23) on every filled layer over
+the resistor bars and the MOS rows. LVS of the bias and ladder cells then lost every
+rhigh device and split the diode row into floating gates. Magic reads the Activ
+blockage (1/23) as an obstruction type on its active plane, which replaces the
+diffusion and the resistor bodies beneath it. The blockage on GatPoly, Metal1 to
+Metal5 and both top metals extracts cleanly and stays. Activ is left off, because
+the kit's filler already keeps Activ fill 1.1 um from GatPoly and 0.42 um from Activ
+(AFil.c, AFil.c1), so only the resistor bodies, which carry PolyRes but no GatPoly,
+stay open to Activ fill. The rule script prints that area on its own
+(activ_nofill_open_um2) and the row stays pending.

@@ -53,6 +53,9 @@ class Row:
         self.right = snap(self.x + fingers * self.pitch + 0.3)
         drawing.device(pcell, self.x, self.y, w=f"{finger * fingers:g}u", l=f"{length:g}u", ng=fingers)
 
+    def box(self):
+        return self.x, self.y, self.right, self.top
+
     def diffusion(self, index):
         return snap(self.x + index * self.pitch + 0.15)
 
@@ -346,6 +349,8 @@ def floorplan(sizes):
     plan.via12(x_rz + rz_w / 2, y_head)
     plan.extend("first_top", snap(x_rz + rz_w / 2))
     x_last = snap(x_rz + (rz_bars - 1) * bar_pitch)
+    draw.nofill((x_rz, bar_bottom - 0.5, x_last + rz_w, bar_top + 0.5))
+    draw.nofill(sink.box(), tail.box(), pair_dummies[0].box(), pair_dummies[1].box(), load_dummies[0].box(), second.box())
 
     # MILLER CAPACITOR, bottom plate on the sink's output track, top plate to the resistor
     x_zero = snap(x_last + rz_w + 1.5)

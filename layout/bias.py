@@ -49,6 +49,8 @@ def bias():
     y_head = snap(bar_bottom - 0.28)
     x_first = snap(x_left + BAR_WIDTH / 2)
     x_last = snap(x_left + (BARS - 1) * pitch)
+    draw.nofill(dummies[0].box(), dummies[1].box())
+    draw.nofill((x_left, bar_bottom - 0.5, x_last + BAR_WIDTH, bar_top + 0.5))
     plan.box("Metal1", x_first - 0.13, y_iref, x_first + 0.13, y_head)
     plan.via12(x_first, y_iref)
     plan.track("iref", y_iref, x_first)

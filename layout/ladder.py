@@ -176,6 +176,7 @@ def link(drawing, bottom_plate, top_plate):
 def draw_array(drawing):
     for position in range(len(CHAIN) + len(DUMMIES)):
         drawing.device("rhigh", bar_x(position), 0.0, w=f"{BAR_WIDTH}u", l=f"{BAR_LENGTH}u", b=0)
+    drawing.nofill((bar_x(0), BOTTOM_HEAD - 0.5, bar_x(len(CHAIN) + 1) + BAR_WIDTH, TOP_HEAD + 0.5))
 
     # junction straps
     busy = {}
@@ -255,6 +256,8 @@ def draw_tree(drawing):
         bus = TREE_Y + PMOS_GATE_BUSES[pmos_gate]
         drawing.box("Metal1", gate_x - 0.15, top + 0.49, gate_x + 0.15, bus + 0.15)
         stack(drawing, "Metal1", "Metal2", gate_x, bus)
+
+    drawing.nofill((columns[0], TREE_Y, columns[-1] + 1.2, TREE_Y + PMOS_Y + 3.0))
 
     # node tracks, the ladder taps reaching out to their drops
     for name, offset in NODE_TRACKS.items():

@@ -9,8 +9,16 @@ import klayout.db as db
 LAYERS = {
     "Activ": (1, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
     "Metal3": (30, 0), "NWell": (31, 0), "MIM": (36, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "PolyRes": (128, 0), "TopMetal2": (134, 0),
+    "TopMetal1": (126, 0), "PolyRes": (128, 0), "TopMetal2": (134, 0), "GatPoly": (5, 0),
 }
+# the kit's fill blockages, one per filled layer
+NOFILL = {
+    "Activ": (1, 23), "GatPoly": (5, 23), "Metal1": (8, 23), "Metal2": (10, 23), "Metal3": (30, 23),
+    "Metal4": (50, 23), "Metal5": (67, 23), "TopMetal1": (126, 23), "TopMetal2": (134, 23),
+}
+NOFILL_MARGIN = 1.0  # um of blockage beyond a resistor body or a gate
+# The kit's filler keeps Activ fill 0.42 um from Activ and 1.1 um from GatPoly (AFil.c1, AFil.c).
+ACTIV_FILL_KEEPOUT = {"Activ": 0.42, "GatPoly": 1.1}
 NEEDED = ["Activ", "pSD", "Metal1"]
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
@@ -58,6 +66,10 @@ def regions(layout, top):
         index = layout.find_layer(number, datatype)
         region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         shapes[name] = region.merged()
+    for name, (number, datatype) in NOFILL.items():
+        index = layout.find_layer(number, datatype)
+        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        shapes[f"{name}.nofill"] = region.merged()
     missing = [name for name in NEEDED if shapes[name].is_empty()]
     if missing:
         fail(f"{top.name} has no shapes on {', '.join(missing)}")
@@ -129,7 +141,7 @@ def check_netlist(path, name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="LU.b, wide-metal spacing and metal over rhigh of a GDS")
+    parser = argparse.ArgumentParser(description="LU.b, wide-metal spacing, metal over rhigh and fill blockage of a GDS")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--netlist", type=Path, help="netlist that must define the top cell")
     args = parser.parse_args()
@@ -176,6 +188,25 @@ def main():
         for name in METALS + ["MIM"]:
             cover += shapes[name]
         print(f"metal_over_rhigh_um2 = {(cover & bodies).area() * dbu * dbu:.4f}")
+
+    # FILL BLOCKAGE
+    # Chip fill must stay off every resistor body and gate, with a margin, on every filled layer.
+    devices = shapes["PolyRes"] + (shapes["GatPoly"] & shapes["Activ"])
+    if devices.is_empty():
+        print("nofill: no resistor bodies or gates")
+    else:
+        guarded = devices.sized(round(NOFILL_MARGIN / dbu))
+        blocked = guarded.dup()
+        for name in NOFILL:
+            if name != "Activ":
+                blocked &= shapes[f"{name}.nofill"]
+        print(f"nofill_uncovered_um2 = {(guarded - blocked).area() * dbu * dbu:.4f}")
+
+        # Activ apart, since its blockage can't be drawn over a resistor body that Magic extracts
+        activ_blocked = shapes["Activ.nofill"].dup()
+        for name, keepout in ACTIV_FILL_KEEPOUT.items():
+            activ_blocked += shapes[name].sized(round(keepout / dbu))
+        print(f"activ_nofill_open_um2 = {(guarded - activ_blocked).area() * dbu * dbu:.4f}")
 
     if untied:
         fail(f"{top.name} has N+ areas and no substrate tie")

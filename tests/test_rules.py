@@ -11,8 +11,13 @@ SCRIPT = ROOT / "layout" / "rules.py"
 GDS = {
     "Activ": (1, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
     "Metal3": (30, 0), "NWell": (31, 0), "MIM": (36, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "PolyRes": (128, 0), "TopMetal2": (134, 0),
+    "TopMetal1": (126, 0), "PolyRes": (128, 0), "TopMetal2": (134, 0), "GatPoly": (5, 0),
 }
+NOFILL_LAYERS = {
+    "Activ": (1, 23), "GatPoly": (5, 23), "Metal1": (8, 23), "Metal2": (10, 23), "Metal3": (30, 23),
+    "Metal4": (50, 23), "Metal5": (67, 23), "TopMetal1": (126, 23), "TopMetal2": (134, 23),
+}
+GDS.update({f"{name}.nofill": layer for name, layer in NOFILL_LAYERS.items()})
 FIGURE = re.compile(r"^([a-z]\w*) = (-?\d+(?:\.\d+)?)$")
 PLAIN = re.compile(r"^([a-z]\w*): [\w+ ]+$")
 
@@ -234,6 +239,76 @@ def test_polyres_without_nsd_is_no_rhigh(tmp_path):
     figures, notes = measure(tmp_path, [("PolyRes", (0, 0, 1, 10)), ("Metal1", (0, 4, 1, 6))])
     assert "metal_over_rhigh_um2" not in figures
     assert notes["metal_over_rhigh"] == "metal_over_rhigh: no rhigh bodies"
+
+
+# FILL BLOCKAGE
+
+def blockage(x1, y1, x2, y2, skip=()):
+    return [(f"{name}.nofill", (x1, y1, x2, y2)) for name in NOFILL_LAYERS if name not in skip]
+
+
+GATE = [("Activ", (20, 0, 24, 2)), ("GatPoly", (21.5, -0.5, 22.5, 2.5))]
+
+
+def test_body_under_blockage(tmp_path):
+    figures, _ = measure(tmp_path, BODY + blockage(-1, -1, 2, 11))
+    assert figures["nofill_uncovered_um2"] == 0
+
+
+def test_blockage_without_margin(tmp_path):
+    # the body guarded by 1 um is 3 by 12; a cover of the body alone leaves 36 - 10
+    figures, _ = measure(tmp_path, BODY + blockage(0, 0, 1, 10))
+    assert figures["nofill_uncovered_um2"] == pytest.approx(26.0, abs=0.05)
+
+
+@pytest.mark.parametrize("layer", ["Metal3", "TopMetal1"])
+def test_one_layer_missing(tmp_path, layer):
+    figures, _ = measure(tmp_path, BODY + blockage(-1, -1, 2, 11, skip=(layer,)))
+    assert figures["nofill_uncovered_um2"] == pytest.approx(36.0, abs=0.05)
+    assert figures["activ_nofill_open_um2"] == 0
+
+
+def test_activ_missing_over_a_body(tmp_path):
+    figures, _ = measure(tmp_path, BODY + blockage(-1, -1, 2, 11, skip=("Activ",)))
+    assert figures["nofill_uncovered_um2"] == 0
+    assert figures["activ_nofill_open_um2"] == pytest.approx(36.0, abs=0.05)
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_gate_counts_and_tie_does_not(tmp_path, mirror):
+    # the gate (1 by 2) guarded is 3 by 4; the body and the frame's tie are covered or not devices
+    shapes = BODY + blockage(-1, -1, 2, 11) + GATE + blockage(20.5, -1, 22.5, 3)
+    figures, _ = measure(tmp_path, moved(shapes, mirror=mirror))
+    assert figures["nofill_uncovered_um2"] == pytest.approx(4.0, abs=0.05)
+
+
+def activ_frame(outer, inner):
+    """Four boxes of Activ blockage between an outer and an inner box."""
+    (x1, y1, x2, y2), (u1, v1, u2, v2) = outer, inner
+    boxes = [(x1, y1, x2, v1), (x1, v2, x2, y2), (x1, v1, u1, v2), (u2, v1, x2, v2)]
+    return [("Activ.nofill", box) for box in boxes]
+
+
+def test_activ_blockage_round_the_diffusion(tmp_path):
+    # a frame that leaves the diffusion and a 0.3 um gap open still blocks every filled layer
+    inner = (19.7, -0.3, 24.3, 2.3)
+    shapes = GATE + blockage(19, -2, 25, 4, skip=("Activ",)) + activ_frame((19, -2, 25, 4), inner)
+    figures, _ = measure(tmp_path, shapes)
+    assert figures["nofill_uncovered_um2"] == 0
+    assert figures["activ_nofill_open_um2"] == 0
+
+
+def test_gate_keeps_activ_fill_away(tmp_path):
+    # the kit's filler keeps Activ fill 1.1 um from GatPoly, beyond the 1 um margin of a gate
+    figures, _ = measure(tmp_path, GATE + blockage(19, -2, 25, 4, skip=("Activ",)))
+    assert figures["nofill_uncovered_um2"] == 0
+    assert figures["activ_nofill_open_um2"] == 0
+
+
+def test_no_devices(tmp_path):
+    figures, notes = measure(tmp_path, TIE_STRIP)
+    assert "nofill_uncovered_um2" not in figures
+    assert notes["nofill"] == "nofill: no resistor bodies or gates"
 
 
 # BROKEN INPUT

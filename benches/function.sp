@@ -2,7 +2,8 @@ artpga function from power-up, four gains at both ends of each input range
 
 .param iref=1u
 .param tramp=10u tseg=25u tstart=20u
-.param polarity=0 tchop=12u
+.param polarity=0 tchop=20u
+.param vinfirst=0
 .param vlow={vref} span=1.3
 
 * SUPPLIES AND REFERENCES
@@ -13,7 +14,8 @@ Iref vdd iref {iref}
 
 * INPUT THROUGH 10 KOHM
 * Each code holds the bottom of its input range, then the top (VREF + 1.3 V / G).
-Vsig sig 0 pwl(0 0 {tramp} {vlow}
+* vinfirst = 1 holds VIN at its level before VDD rises.
+Vsig sig 0 pwl(0 {vinfirst * vlow} {tramp} {vlow}
 + {tstart+1*tseg} {vlow} {tstart+1*tseg+100n} {vlow+span/1}
 + {tstart+2*tseg} {vlow+span/1} {tstart+2*tseg+100n} {vlow}
 + {tstart+3*tseg} {vlow} {tstart+3*tseg+100n} {vlow+span/2}
@@ -52,7 +54,7 @@ Cadc vout vss 2p
 .tran 20n {tstart+8*tseg}
 
 .control
-save v(vout) v(vin)
+save v(vout) v(vin) v(xdut.fb) vref#branch vsig#branch
 run
 wrdata function.txt v(vout) v(vin)
 
@@ -112,5 +114,66 @@ echo "gain_error_g8_pct = $&error_g8"
 echo "vout_low_g8 = $&vout6"
 echo "vout_high_g8 = $&vout7"
 echo "gain_error_worst_pct = $&worst"
+
+* BOTH CHOPPER PINS LOW
+* The pins part at tchop = 20 us, after FB has had 10 us to run to a rail.
+let fb_railed = -1
+let vref_railed = -1
+meas tran fb_railed find v(xdut.fb) at=19.9u
+meas tran vref_railed avg i(vref) from=19u to=19.9u
+let vref_railed_ua = vref_railed * 1e6
+echo "fb_railed_v = $&fb_railed"
+echo "vref_railed_ua = $&vref_railed_ua"
+
+* RELEASE AFTER THE RAMP
+* The window is forced outside the band before the release and inside after 42 us,
+* so the last crossing always exists. A release that ends outside the band reads 1000 us.
+let outside = abs(v(vout) - vout0) - 1.3e-3
+let forced = outside * (time ge 20u) * (time le 42u) + (time lt 20u) - (time gt 42u)
+let last_out = 1
+let end_out = 1
+meas tran last_out when forced=0 cross=last from=19u to=43u
+meas tran end_out find outside at=42u
+let release = (last_out - 20u) * 1e6
+if end_out > 0
+  let release = 1000
+end
+if release < 0
+  let release = 0
+end
+echo "chop_release_us = $&release"
+let vin_current = -i(vsig)
+let vin_peak = -1
+meas tran vin_peak max vin_current from=0 to=10u
+let vin_peak_ua = vin_peak * 1e6
+echo "vin_peak_ua = $&vin_peak_ua"
+destroy all
+
+* VIN BEFORE VDD
+alterparam vinfirst = 1
+reset
+tran 20n 45u 0 20n
+let vin_current = -i(vsig)
+let vin_first_peak = -1
+let settled = -1
+meas tran vin_first_peak max vin_current from=0 to=10u
+meas tran settled avg v(vout) from=42u to=45u
+let vin_first_peak_ua = vin_first_peak * 1e6
+let outside = abs(v(vout) - settled) - 1.3e-3
+let forced = outside * (time ge 20u) * (time le 42u) + (time lt 20u) - (time gt 42u)
+let last_out = 1
+let end_out = 1
+meas tran last_out when forced=0 cross=last from=19u to=43u
+meas tran end_out find outside at=42u
+let release = (last_out - 20u) * 1e6
+if end_out > 0
+  let release = 1000
+end
+if release < 0
+  let release = 0
+end
+echo "vin_first_peak_ua = $&vin_first_peak_ua"
+echo "vin_first_vout_v = $&settled"
+echo "vin_first_release_us = $&release"
 .endc
 .end

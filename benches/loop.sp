@@ -3,6 +3,7 @@ artpga broken main loop, gains 1 to 8, output at 1.3, 2.0 and 2.6 V
 .param iref=1u
 .param polarity=0
 .param gain=1 bit0=0 bit1=0 vtarget=2.0
+.param cadc=2p
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -41,7 +42,7 @@ Vprobe tap inn dc 0 ac 1
 Iprobe 0 tap dc 0 ac 0
 
 * ADC LOAD
-Cadc vout vss 2p
+Cadc vout vss {cadc}
 
 .options method=gear reltol=1e-4
 

@@ -2,11 +2,13 @@ artpga DC transfer at gain 8 across the input range
 
 .param iref=1u
 .param polarity=0
+.param rvref=50
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vref vref 0 {vref}
+Vref vrefsource 0 {vref}
+Rvref vrefsource vref {rvref} ; the most that the VREF pin allows
 Iref vdd iref {iref}
 
 * INPUT THROUGH 10 KOHM
@@ -38,11 +40,11 @@ Cadc vout vss 2p
 .options method=gear reltol=1e-4
 
 .control
-save v(vout) v(vin) v(vref) v(xdut.fb) v(xdut.tap)
+save v(vout) v(vin) v(vrefsource) v(vref) v(xdut.fb) v(xdut.tap)
 
 * the two ends of the gain-8 input range, VREF and VREF + 1.3 V / 8
 op
-let vref_level = v(vref)
+let vref_level = v(vrefsource)
 let vin_low = v(vin)
 let vout_low = v(vout)
 let vin_high_set = vref_level + 1.3 / 8

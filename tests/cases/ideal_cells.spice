@@ -6,15 +6,23 @@ Rvbn vbn vss 1meg
 .ends artpga_bias
 
 * two poles, DC gain that moves with the input level, offset and supply coupling
+* The chopper pins give the sign of the offset that flips (sa_offset) and leave
+* sa_residual alone. Equal pins take the gain away, as both pins low do in the OTA.
 .subckt artpga_ota vdd vss vbn inp inn out chop chopb
-Bgain n1 vss V = {sa_gain} * (1 + {sa_slope} * (v(inp) - 2.0)) * (v(inp) - v(inn) + {sa_offset})
+Bsign sign vss V = (v(chopb) - v(chop)) / {vdd}
+Bgain n1 vss V = {sa_gain} * (1 + {sa_slope} * (v(inp) - 2.0))
++ * (abs(v(sign)) * (v(inp) - v(inn) + {sa_residual}) + v(sign) * {sa_offset})
 R1 n1 n2 1k
 C1 n2 vss {1 / (6.283185307 * 1e3 * sa_p1)}
 E2 n3 vss n2 vss 1
 R2 n3 n4 1k
 C2 n4 vss {1 / (6.283185307 * 1e3 * sa_p2)}
-Bout out vss V = v(n4) + {sa_supply} * v(vdd)
+Bout n5 vss V = v(n4) + {sa_supply} * v(vdd)
+Rout n5 out {sa_rout}
 Idd vdd vss {sa_idd}
+* input junction to the VDD well
+Dinput inp vdd standin_junction
+.model standin_junction d is=1e-14
 .ends artpga_ota
 
 * two poles, with a noisy resistor in series with the input

@@ -72,9 +72,9 @@ model-sweep: model-fit
 	vvp -n $(RECORDS)/sweep.vvp +out=$(RECORDS)/sweep_$(CORNER).csv > $(RECORDS)/sweep_$(CORNER).txt
 	cat $(RECORDS)/sweep_$(CORNER).txt
 
-# datasheet tables from the last whole run of signoff/artpga.toml
+# datasheet tables and headline figures from the last whole run of signoff/artpga.toml
 datasheet: setup
-	$(PY) doc/datasheet_table.py --run build/signoff/artpga --out doc/datasheet_table.rst
+	$(PY) doc/datasheet_table.py --run build/signoff/artpga --out doc/datasheet_table.rst --headline doc/datasheet_headline.rst
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -8,16 +8,17 @@ chip's ADC. It is built from sg13_hv devices of IHP SG13G2 and draws 16.7 uA fro
 the 3.3 V rail at typical, its 1 uA reference current included.
 
 - Gains 1, 2, 4 and 8, set by two bits and their complements
-- Untrimmed gain error at gain 8 within 0.7% and offset within 6.2 mV (mean and three
-  sigma of 40 mismatch samples, every corner)
-- Gain-8 bandwidth of 158 kHz or more into 2 pF
+- Chopped first stages in the OTA and the buffer, set by CHOP and CHOPB, which cancel
+  the offset when the ADC averages the two polarities
 - Buffered feedback: the ladder is driven by a unity-gain buffer, so the input reaches
   the output only through the amplifier
-- No logic and no trim
+- No logic, no clock and no trim
 - Real-number SystemVerilog model with poles fitted to the transistors at each corner
 
-The figures above come from the sign-off run of the tables below, on the extracted
-cells.
+.. include:: datasheet_headline.rst
+
+The figures in the second list are written by the table generator from the sign-off
+run of the tables below, on the extracted cells.
 
 Block diagram
 -------------
@@ -60,7 +61,10 @@ Pins
      - reference current into the IP, from the chip's bias generator
    * - VREF
      - input
-     - reference and ladder foot, sinks the ladder current
+     - reference and ladder foot, sinks the ladder current; 50 Ohm or less up to 2 MHz
+   * - CHOP, CHOPB
+     - input
+     - chopper polarity and its complement, at VSS or VDD; CHOP low is polarity A
    * - VIN
      - input
      - signal input, a gate of the input pair
@@ -146,6 +150,47 @@ The five corners of the characteristics below are tt (3.3 V, 27 C), ss_cold
 (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V,
 -40 C, bcs passives) and ss_bcs_hot (3.0 V, 85 C, bcs passives).
 
+Chopped mode
+------------
+
+Both amplifiers have a chopped first stage. An input chopper of four transmission
+gates swaps the pair's inputs, two gates choose which mirror device is the diode, and
+two choose which drain drives the second stage. With CHOP asserted every device of the
+first stage swaps its role, so the offsets of the pair and the mirror change sign while
+the signal keeps its sign. No switch carries DC current, and the IP has no clock.
+
+The chip can use the pins in three ways:
+
+- static, with CHOP held at either level, where each polarity meets every row of the
+  tables below;
+- swap and average, where the ADC converts once in each polarity and averages the two
+  results, so the offset falls to that of the second stages divided by the first
+  stages' gain;
+- clocked, where CHOP toggles at up to about 25 kHz and the ADC samples at the end of
+  each half period, which must be at least as long as the polarity-change settling time.
+
+CHOP and CHOPB must be complementary whenever VDD is up. Equal levels open both loops,
+VOUT and FB then run to a rail, and VREF takes the ladder current at a railed FB (see
+the power sequence below).
+
+Power sequence
+--------------
+
+- VDD must be up before VIN is driven. The input chopper puts PMOS drain junctions on
+  VIN, so VIN above VDD forward-biases them into the VDD well.
+- CHOP and CHOPB may sit low together while VDD ramps. VOUT reaches its level within the
+  settling time once they are driven apart.
+- While FB sits at a rail the ladder takes up to (3.6 V - 1.3 V) / 8 R_u from VREF, about
+  2.8 uA at bcs passives and 85 C, against 1.6 uA in operation.
+
+Gain change
+-----------
+
+The settling time after a gain change holds with each complement pin up to 50 ns
+ahead of or behind its gain bit, with 20 ns edges through 1 kOhm. During a change VREF
+takes a short current peak while the tap tree passes through the illegal codes, and
+VREF must stay within its impedance limit at that current.
+
 Views
 -----
 
@@ -160,8 +205,9 @@ Every figure names the view that made it:
 
 .. include:: datasheet_table.rst
 
-The tables above come from ``signoff run signoff/artpga.toml`` of the commit that
-carries them, and ``make datasheet`` writes them again from the last such run.
+The tables above name the run and commit that they come from, and ``make datasheet``
+writes them and the headline figures again from the last run of
+``signoff run signoff/artpga.toml``.
 
 Typical performance curves
 --------------------------
@@ -327,8 +373,6 @@ interdigitated with dummies. The top cell that joins the four is not drawn.
 Limitations
 -----------
 
-- The input-to-output feedthrough at ten times the loop crossover misses its -30 dB
-  target (-24.9 dB at ss_cold). The target is a stretch row and gates nothing.
 - The top-level wiring is not drawn. Its load on VBN, VOUT, FB, the tap and VIN is
   estimated at 10 to 20 fF a net.
 - Noise is estimated from .noise only.

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import math
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -86,6 +88,11 @@ def view(row, netlists, all_drawn):
     return netlist
 
 
+def corners_of(found):
+    """The corners that a row's values come from; a where reads 'tt', 'tt iref=0.85u' or 'tt, 3sigma ...'."""
+    return sorted({where.replace(",", " ").split()[0] for where, _, _, _ in found})
+
+
 def characteristics(rows, values, all_drawn):
     lines = [
         ".. list-table::",
@@ -116,6 +123,9 @@ def characteristics(rows, values, all_drawn):
             about = row["about"]
         if row.get("stretch"):
             about += " (stretch)"
+        corners = corners_of(found)
+        if len(corners) == 1:
+            about += f" ({corners[0]} only)"
         lines += [
             f"   * - {about}",
             f"     - {number(min(numbers))}",
@@ -127,6 +137,67 @@ def characteristics(rows, values, all_drawn):
             f"     - {row['figure'].split('.')[0]}",
         ]
     return lines, missing
+
+
+# HEADLINE
+# Each line takes its figure from the rows named, over every corner and setting that they ran.
+HEADLINES = [
+    ("Gain-8 bandwidth of {low:.0f} kHz or more into 2 pF, IREF from 0.85 to 1.2 uA, both chopper polarities",
+     ["bandwidth_g8_khz", "bandwidth_g8_iref_khz", "bandwidth_g8_b_khz", "bandwidth_g8_iref_b_khz"]),
+    ("Untrimmed gain error at gain 8 within {extent:.2f}% (mean and three sigma of 40 mismatch samples, "
+     "every corner)", ["gain_error_g8_sample_pct"]),
+    ("Untrimmed offset within {extent:.1f} mV in one chopper polarity, and within {extent2:.3f} mV as the mean "
+     "of both (mean and three sigma of 40 samples, every corner)", ["offset_g8_corners_mv"], ["chop_offset_mv"]),
+    ("Loop phase margin of {low:.1f} deg or more at gain 1 into 2 pF", ["loop_pm_deg", "loop_pm_iref_deg",
+                                                                         "loop_pm_b_deg", "loop_pm_iref_b_deg"]),
+    ("Settles to 1.3 mV within {high:.1f} us after a gain change, with the complement pins 50 ns apart",
+     ["gain_change_settle_us"]),
+    ("Supply current of {typ:.1f} uA at tt, the 1 uA reference current included", ["supply_current_ua"]),
+]
+
+
+def headline(values):
+    lines = []
+    for entry in HEADLINES:
+        text, groups = entry[0], entry[1:]
+        fields = {}
+        for index, names in enumerate(groups):
+            numbers, typical = [], []
+            for name in names:
+                if name not in values:
+                    raise TableError(f"the headline needs row {name}, which the run has not")
+                numbers += [value for _, value, _, _ in values[name]]
+                typical += [value for where, value, _, _ in values[name] if where == "tt"]
+            suffix = "" if index == 0 else str(index + 1)
+            fields["low" + suffix] = min(numbers)
+            fields["high" + suffix] = max(numbers)
+            fields["extent" + suffix] = max(abs(value) for value in numbers)
+            if typical:
+                fields["typ" + suffix] = typical[0]
+        try:
+            lines.append("- " + text.format(**fields))
+        except KeyError as error:
+            raise TableError(f"the headline needs {error} from rows {groups}")
+    return lines
+
+
+def provenance(run):
+    """The report's verdict and the commit of the working tree that the run came from."""
+    report = Path(run) / "report.json"
+    if not report.is_file():
+        raise TableError(f"missing {report}")
+    verdict = json.loads(report.read_text()).get("verdict")
+    if not verdict:
+        raise TableError(f"{report} has no verdict")
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "layout", "benches", "signoff"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise TableError("git can't name the commit of the run")
+    tree = f"commit {commit}" + (" with uncommitted changes to the circuits or benches" if changed else "")
+    return verdict, tree
 
 
 def bench_figures(folder):
@@ -174,6 +245,7 @@ def main():
     parser.add_argument("--config", default="signoff/artpga.toml")
     parser.add_argument("--run", default="build/signoff/artpga", help="folder of signoff run")
     parser.add_argument("--out", default="doc/datasheet_table.rst")
+    parser.add_argument("--headline", default="doc/datasheet_headline.rst")
     arguments = parser.parse_args()
 
     run = Path(arguments.run)
@@ -183,16 +255,23 @@ def main():
     if missing:
         raise TableError(f"no values for rows {', '.join(missing)} in {run / 'spec' / 'values.csv'}")
 
-    text = [
+    verdict, tree = provenance(run)
+    lead = headline(values)
+    stamp = [
         f".. Generated by doc/datasheet_table.py from {run}/spec/values.csv and the model",
         "   bench's logs of signoff run signoff/artpga.toml; do not edit.",
         "",
+    ]
+    text = stamp + [
         "Electrical characteristics",
         "--------------------------",
         "",
-        "Min and max are taken over the five corners (and the IREF settings of the rows",
-        "that name them), typ is the value at tt, and a mismatch row gives its mean minus and",
-        "plus three sigma. The bench column names the testbench of the run.",
+        f"These tables come from one run of ``signoff run signoff/artpga.toml`` on {tree},",
+        f"whose verdict was {verdict}.",
+        "Min and max are taken over the five corners (and the IREF settings and chopper",
+        "polarities of the rows that name them), typ is the value at tt, and a mismatch row",
+        "gives its mean minus and plus three sigma. A row run at one corner names it. The",
+        "bench column names the testbench of the run.",
         "",
     ] + table + [
         "",
@@ -205,6 +284,8 @@ def main():
     ] + model_table(run / "spec" / "model")
     Path(arguments.out).write_text("\n".join(text) + "\n")
     print(f"wrote {arguments.out}")
+    Path(arguments.headline).write_text("\n".join(stamp + lead) + "\n")
+    print(f"wrote {arguments.headline}")
 
 
 if __name__ == "__main__":

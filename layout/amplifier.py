@@ -4,13 +4,14 @@ from primitives import Drawing
 # Finger widths and lengths in um. The two cells share one floorplan and differ only here.
 OTA = {
     "cell": "artpga_ota",
-    "nets": {"mirror": "mirror", "first": "first", "zero": "zero"},
+    "nets": {"mirror": "d1", "first": "d2", "zero": "zero"},
     "pair": (10.0, 2.0),  # XM1 and XM2, two fingers each
     "load": (8.0, 1.2),  # XM3 and XM4, two fingers each
     "tail": (2.0, 4.0, 8),
     "second": (16.0, 1.2, 5),
     "sink": (2.0, 4.0, 20),
-    "rz": (1.0, 45.0, 2),  # width, length, bars in series
+    "rz": None,
+    "triode": {"rz": (10.0, 1.2, 4), "replica": (8.0, 1.2), "sink": (2.0, 4.0, 2)},  # XMrz, XM8 and XM9, XM10
     "cc": 39.0,
     "switches": ((1.0, 3.0), (1.0, 3.0)),  # NMOS and PMOS widths, input chopper then selects
     "input_pole": (1.0, 77.0, 4, 32.6),  # rppd width, length and bars, MIM side
@@ -23,7 +24,8 @@ BUFFER = {
     "tail": (2.0, 4.0, 8),
     "second": (8.0, 0.5, 5),
     "sink": (2.0, 4.0, 20),
-    "rz": (0.5, 80.0, 4),
+    "rz": (0.5, 80.0, 4),  # width, length, bars in series
+    "triode": None,
     "cc": 13.9,
     "switches": ((1.0, 3.0), (0.3, 0.6)),
     "input_pole": None,
@@ -217,6 +219,17 @@ class Matched:
         return self.full.gate_span(first + 1, last + 1)
 
 
+def matched_row(drawing, pcell, centre, y, finger, length):
+    """Four fingers centred on centre for D A B B A D, and a one-finger dummy at each end."""
+    row = Row(drawing, pcell, snap(centre - Row.width(length, 4) / 2), y, finger, length, 4)
+    width = Row.width(length, 1)
+    dummies = [
+        Row(drawing, pcell, row.x - DUMMY_GAP - width, y, finger, length, 1),
+        Row(drawing, pcell, row.right + DUMMY_GAP, y, finger, length, 1),
+    ]
+    return row, dummies
+
+
 def dummy_ends(plan, row, y_contact, y_end):
     """Shorts each end dummy's outer strip to its neighbour and runs its gate out and on to a rail or tie.
 
@@ -336,7 +349,6 @@ def floorplan(sizes):
     tail_w, tail_l, tail_ng = sizes["tail"]
     second_w, second_l, second_ng = sizes["second"]
     sink_w, sink_l, sink_ng = sizes["sink"]
-    rz_w, rz_l, rz_bars = sizes["rz"]
     cc = sizes["cc"]
 
     # COLUMN PLACES
@@ -443,9 +455,46 @@ def floorplan(sizes):
             plan.strip_to(second, index, y_rail + 0.5)
     dummy_ends(plan, load, snap(load.top + 0.6), y_rail + 0.5)
 
+    # NULLING RESISTOR AND ITS REPLICA, right of the output trunks in the same well
+    triode = sizes["triode"]
+    block_right = second.right
+    if triode:
+        rz_w, rz_l, rz_ng = triode["rz"]
+        replica_w, replica_l = triode["replica"]
+        x_rz = snap(second.right + 2.6)
+        rz = Row(draw, "pmosHV", x_rz, y_load, rz_w, rz_l, rz_ng)
+        x_replica = snap(rz.right + 1.0)
+        replica = Row(draw, "pmosHV", x_replica, y_load, replica_w, replica_l, 1)
+        x_rzgate = snap(replica.right + 1.0)
+        rzgate = Row(draw, "pmosHV", x_rzgate, y_load, replica_w, replica_l, 1)
+        block_right = rzgate.right
+        y_gates = snap(y_load - 0.58)
+
+        # XMrz from first to zero, gate on rzgate
+        plan.gate_bar(rz, True, 0.78, (0, rz_ng - 1))
+        for index in (0, rz_ng - 1):
+            x = rz.gate(index)
+            plan.box("Metal1", x - STUB / 2, y_mirror, x + STUB / 2, y_gates)
+            plan.via12(x, y_mirror)
+            plan.track("rzgate", y_mirror, x)
+        for index in range(rz_ng + 1):
+            if index % 2:
+                plan.strip(rz, index, "zero", y_tail_high)
+            else:
+                plan.strip(rz, index, "drive_top", y_drive_top)
+
+        # XM8 diode from VDD, XM9 diode on to rzgate
+        plan.strip_to(replica, 0, y_rail + 0.5)
+        plan.strip(replica, 1, "replica", y_first)
+        plan.gate_stub(replica, 0, y_gates, "replica", y_first)
+        plan.strip(rzgate, 0, "replica", y_first)
+        plan.strip(rzgate, 1, "rzgate", y_mirror)
+        plan.gate_stub(rzgate, 0, y_gates, "rzgate", y_mirror)
+        draw.nofill(rz.box(), replica.box(), rzgate.box())
+
     # WELL
     well_left = load.x - NWELL_OVER
-    well_right = second.right + NWELL_OVER
+    well_right = block_right + NWELL_OVER
     well_top = snap(y_rail + RING + 0.3)
     plan.box("NWell", well_left, y_load - NWELL_OVER, well_right, well_top)
     plan.box("ThickGateOx", well_left, y_load - NWELL_OVER, load.right + NWELL_OVER, load.top + NWELL_OVER)
@@ -467,24 +516,48 @@ def floorplan(sizes):
                                     ("bank_d2", "first"), ("bank_mg", "mg"), ("bank_drive", "drive"))):
         plan.trunk(x, *keys)
 
-    # NULLING RESISTOR
-    # The bar hangs from the rail channel in series pieces, so that both heads meet the tracks at the top.
-    bar = snap(rz_l / rz_bars)
-    x_rz = snap(max(x_out, tail.right) + 1.5)
-    bar_top = snap(y_drive_top - 0.28)
-    bar_bottom = snap(bar_top - bar)
-    bar_pitch = plan.bar_chain("rppd", x_rz, bar_bottom, rz_w, bar, rz_bars, heads_up=True)
-    y_head = snap(bar_top + 0.28)
-    plan.via12(x_rz + rz_w / 2, y_head)
-    plan.extend("drive_top", snap(x_rz + rz_w / 2))
-    x_last = snap(x_rz + (rz_bars - 1) * bar_pitch)
-    draw.nofill((x_rz, bar_bottom - 0.5, x_last + rz_w, bar_top + 0.5))
     draw.nofill(sink.box(), tail.box(), pair.box(), load.box(), second.box())
+    if triode:
+        # XM10 sets the replica current, beside the tail row on the same bias line
+        sink_w10, sink_l10, sink_ng10 = triode["sink"]
+        x_sink10 = snap(max(tail.right, pair.right, x_drive) + 1.5)
+        sink10 = Row(draw, "nmosHV", x_sink10, y_tail, sink_w10, sink_l10, sink_ng10)
+        for index in range(sink_ng10 + 1):
+            if index % 2:
+                plan.strip(sink10, index, "rzgate_low", y_tail_track)
+            else:
+                plan.strip_to(sink10, index, tie_a + 0.5)
+        plan.gate_bar(sink10, False, 0.58, range(sink_ng10))
+        plan.box("Metal1", sink10.gate(0) - 0.2, sink10.top + 0.3, sink10.gate(sink_ng10 - 1) + 0.2, sink10.top + 0.6)
+        for index in range(sink_ng10 - 1):
+            plan.via12((sink10.gate(index) + sink10.gate(index + 1)) / 2, y_vbn)
+            plan.track("vbn", y_vbn, sink10.gate(index + 1))
+        plan.box("ThickGateOx", sink10.x - TGO_X, y_tail - TGO_Y, sink10.right + TGO_X, sink10.top + TGO_Y)
+        plan.trunk(snap(sink10.diffusion(1) + 0.6), "rzgate_low", "rzgate")
+        draw.nofill(sink10.box())
 
-    # MILLER CAPACITOR, bottom plate on the sink's output track, top plate to the resistor
-    x_zero = snap(x_last + rz_w + 1.5)
-    plan.box("Metal1", x_last + 0.02, y_head - 0.15, x_zero + 0.35, y_head + 0.15)
-    draw.via("Metal1", "TopMetal1", x_zero, y_head, columns=2, rows=2)
+        # zero runs on its channel track to the capacitor
+        x_zero = snap(max(block_right + NWELL_OVER, sink10.right) + 1.5)
+        y_head = plan.extend("zero", x_zero)
+        draw.via("Metal2", "TopMetal1", x_zero, y_head, columns=2, rows=2)
+    else:
+        # The bar hangs from the rail channel in series pieces, so that both heads meet the tracks at the top.
+        rz_w, rz_l, rz_bars = sizes["rz"]
+        bar = snap(rz_l / rz_bars)
+        x_rz = snap(max(x_out, tail.right) + 1.5)
+        bar_top = snap(y_drive_top - 0.28)
+        bar_bottom = snap(bar_top - bar)
+        bar_pitch = plan.bar_chain("rppd", x_rz, bar_bottom, rz_w, bar, rz_bars, heads_up=True)
+        y_head = snap(bar_top + 0.28)
+        plan.via12(x_rz + rz_w / 2, y_head)
+        plan.extend("drive_top", snap(x_rz + rz_w / 2))
+        x_last = snap(x_rz + (rz_bars - 1) * bar_pitch)
+        draw.nofill((x_rz, bar_bottom - 0.5, x_last + rz_w, bar_top + 0.5))
+        x_zero = snap(x_last + rz_w + 1.5)
+        plan.box("Metal1", x_last + 0.02, y_head - 0.15, x_zero + 0.35, y_head + 0.15)
+        draw.via("Metal1", "TopMetal1", x_zero, y_head, columns=2, rows=2)
+
+    # MILLER CAPACITOR, bottom plate on the sink's output track, top plate to the nulling resistor
     plate_left = snap(x_zero + 0.35 + 1.0)
     x_cc = snap(plate_left + 0.6)
     y_cc = snap(tie_a + RING + 1.1)
@@ -574,7 +647,13 @@ def floorplan(sizes):
     draw.label("Metal2", "tail", centre, y_tail_high)
     draw.label("Metal2", mirror, snap(centre - 2.0), y_mirror_top)
     draw.label("Metal2", first, snap(centre + 2.0), y_first_top)
-    draw.label("Metal2", "drive", x_drive, y_drive_top)
+    draw.label("Metal2", "first", x_drive, y_drive_top)
+    draw.label("Metal2", "mirror", gap_trunks[4], plan.tracks["mg"]["y"])
+    draw.label("Metal2", "gate1", gap_trunks[0], y_g1)
+    draw.label("Metal2", "gate2", gap_trunks[1], y_g2)
+    if triode:
+        draw.label("Metal2", "rzgate", rzgate.diffusion(1), y_mirror)
+        draw.label("Metal2", "replica", rzgate.diffusion(0), y_first)
     draw.label("TopMetal1", zero, x_zero, y_head)
     return draw
 

@@ -38,6 +38,13 @@ XPout2 d2 chop first vdd sg13_hv_pmos w=3u l=0.45u ng=1 ; polarity A, pole with 
 XNout1 d1 chop first vss sg13_hv_nmos w=1u l=0.45u ng=1 ; polarity B, pole with the drain capacitance far above the crossover
 XPout1 d1 chopb first vdd sg13_hv_pmos w=3u l=0.45u ng=1 ; polarity B, pole with the drain capacitance far above the crossover
 
+* DUMMIES
+* The end fingers share the diffusion with the XM1 and XM3 drains, which LVS keeps.
+XD1 d1 vss d1 vss sg13_hv_nmos w=10u l=2u ; pair row, left end
+XD2 d1 vss d1 vss sg13_hv_nmos w=10u l=2u ; pair row, right end
+XD3 d1 vdd d1 vdd sg13_hv_pmos w=8u l=1.2u ; load row, left end
+XD4 d1 vdd d1 vdd sg13_hv_pmos w=8u l=1.2u ; load row, right end
+
 * TAIL
 XM5 tail vbn vss vss sg13_hv_nmos w=16u l=4u ng=8 ; 8 units, 2 uA
 
@@ -54,6 +61,6 @@ XM10 rzgate vbn vss vss sg13_hv_nmos w=4u l=4u ng=2 ; 2 units, 0.5 uA
 * COMPENSATION
 * XMrz conducts like XM9 scaled by its W/L, which follows gm2 over bias, process and
 * temperature, so gm2 Rz stays near 1.3 and the zero stays in the left half-plane.
-XMrz first rzgate zero vdd sg13_hv_pmos w=40u l=1.2u ng=1 ; triode, Rz near 1.3/gm2
+XMrz first rzgate zero vdd sg13_hv_pmos w=40u l=1.2u ng=4 ; triode, Rz near 1.3/gm2
 XCc zero out cap_cmim w=39u l=39u ; 2.3 pF, unity gain near 1.55 MHz with gm1
 .ends artpga_ota

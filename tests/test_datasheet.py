@@ -128,3 +128,60 @@ def test_command_line_fails_on_missing_run(tmp_path):
     assert result.returncode != 0
     assert "datasheet_table:" in result.stderr
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_single_corner_row_says_so(tmp_path):
+    values = "margin,tt,65.7,deg,configured\n"
+    values += 'offset,"tt, 3sigma of 40 samples",-5.6,mV,configured\n'
+    values += "model_error,tt,-0.1,%,configured\nmodel_error,ss_hot,-0.6,%,configured\n"
+    rows, drawn, found = write(tmp_path, values)
+    lines, _ = table.characteristics(rows, found, drawn)
+    assert cells(lines, "Loop phase margin")[0] == "Loop phase margin (tt only)"
+    assert cells(lines, "Offset")[0] == "Offset (40 samples, 3sigma) (tt only)"
+    assert cells(lines, "Model error")[0] == "Model error"
+
+
+def headline_values(bandwidths):
+    """A value of every row that the headline reads, the bandwidth rows as given."""
+    values = {name: [("tt", 1.0, "", "configured")] for entry in table.HEADLINES for group in entry[1:]
+              for name in group}
+    values["bandwidth_g8_khz"] = [(where, value, "kHz", "configured") for where, value in bandwidths]
+    values["offset_g8_corners_mv"] = [("tt, 3sigma", -6.2, "mV", "configured"), ("tt, 3sigma", 5.1, "mV", "configured")]
+    values["chop_offset_mv"] = [("tt, 3sigma", 0.04, "mV", "configured"), ("tt, 3sigma", -0.11, "mV", "configured")]
+    values["supply_current_ua"] = [("tt", 16.71, "uA", "configured")]
+    return values
+
+
+@pytest.mark.parametrize("order", [[("tt", 158.0), ("ss_hot", 139.0)], [("ss_hot", 139.0), ("tt", 158.0)]])
+def test_headline_takes_the_least_bandwidth_in_both_orders(order):
+    lines = table.headline(headline_values(order))
+    assert lines[0].startswith("- Gain-8 bandwidth of 1 kHz or more")  # the other rows read 1
+    values = headline_values(order)
+    for name in ("bandwidth_g8_iref_khz", "bandwidth_g8_b_khz", "bandwidth_g8_iref_b_khz"):
+        values[name] = [("tt", 500.0, "kHz", "configured")]
+    assert table.headline(values)[0].startswith("- Gain-8 bandwidth of 139 kHz or more")
+
+
+def test_headline_offsets_and_supply():
+    lines = table.headline(headline_values([("tt", 150.0)]))
+    assert "within 6.2 mV in one chopper polarity, and within 0.110 mV" in lines[2]
+    assert lines[-1].startswith("- Supply current of 16.7 uA at tt")
+
+
+def test_headline_without_a_row_fails():
+    values = headline_values([("tt", 150.0)])
+    del values["chop_offset_mv"]
+    with pytest.raises(table.TableError, match="chop_offset_mv"):
+        table.headline(values)
+
+
+def test_provenance_without_report_fails(tmp_path):
+    with pytest.raises(table.TableError, match="report.json"):
+        table.provenance(tmp_path)
+
+
+def test_provenance_reads_the_verdict(tmp_path):
+    (tmp_path / "report.json").write_text('{"verdict": "SIGNOFF OPEN"}')
+    verdict, tree = table.provenance(tmp_path)
+    assert verdict == "SIGNOFF OPEN"
+    assert tree.startswith("commit ")

@@ -39,7 +39,8 @@ Xdut vdd vss iref vref vin g0 g0b g1 g1b chop chopb vout artpga
 Cadc vout vss 2p
 
 .control
-save v(vout) v(vin) v(xdut.tap)
+* The open loop is taken from behind the OTA's input pole, which lies outside the loop.
+save v(vout) v(vin) v(xdut.tap) v(xdut.xcore.xota.filtered)
 foreach code 0 1 2 3
   let g = 2 ^ $code
   let b0 = $code % 2
@@ -49,7 +50,7 @@ foreach code 0 1 2 3
   alterparam bit1 = $&b1
   reset
   ac dec 40 0.1 1g
-  let open_loop = v(vout) / (v(vin) - v(xdut.tap))
+  let open_loop = v(vout) / (v(xdut.xcore.xota.filtered) - v(xdut.tap))
   let feedback = v(xdut.tap) / v(vout)
   let closed_loop = v(vout) / v(vin)
   wrdata open_loop_g{$&g} open_loop

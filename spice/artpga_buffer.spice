@@ -22,8 +22,8 @@ XM4 d2 mirror vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2 ; matches XM3
 
 * MIRROR SELECT
 * The diode is closed through a switch that carries no DC current. Select switches are
-* kept at least width because their capacitance on the mirror and output nodes costs
-* more margin than their resistance (about 2 deg at ladder size, buffer_loop).
+* kept at least width. At the input gates' size they cost about 1 deg on the mirror and
+* gain less than 1 deg on the output (buffer_loop).
 XNdiode1 d1 chopb mirror vss sg13_hv_nmos w=0.3u l=0.45u ; least width, nearly off this close to VDD
 XPdiode1 d1 chop mirror vdd sg13_hv_pmos w=0.6u l=0.45u ; 20 kOhm or less against 1/gm3, small for the mirror pole
 XNdiode2 d2 chop mirror vss sg13_hv_nmos w=0.3u l=0.45u ; matches XNdiode1
@@ -37,6 +37,8 @@ XPout1 d1 chopb first vdd sg13_hv_pmos w=0.6u l=0.45u ; matches XPout2
 
 * DUMMIES
 * The row's end fingers share the diffusion with the A drains (d1), so LVS keeps them.
+* Here the kit gives each dummy full junctions of its own, more than the drawn row puts
+* on d1, and the schematic reads polarity B a few degrees low.
 XD1 d1 vss d1 vss sg13_hv_nmos w=12u l=1.5u ; pair row, left end
 XD2 d1 vss d1 vss sg13_hv_nmos w=12u l=1.5u ; pair row, right end
 XD3 d1 vdd d1 vdd sg13_hv_pmos w=4u l=0.5u ; load row, left end
@@ -51,6 +53,9 @@ XM7 out vbn vss vss sg13_hv_nmos w=40u l=4u ng=20 ; 20 units, 5 uA, gm2 for the 
 
 * COMPENSATION
 * Rz is not trimmed for the output select gate, which sits at a current-source node.
+* Keep capacitance off FIRST and the pair drains. Cold at 1.2 uA the crossover comes close
+* to the pole of Rz with the gate of XM6, and 20 fF on FIRST with 10 fF on each drain
+* cost about 5 deg there.
 XRz first mid vss rppd w=0.5u l=80u b=0 ; 41 kOhm, about three times 1/gm2, puts a left-half-plane zero near the output pole
 XCc mid out cap_cmim w=13.9u l=13.9u ; 0.29 pF, about 14 MHz with gm1, enough for the zero at ss with bcs passives and 85 C
 .ends artpga_buffer

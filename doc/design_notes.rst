@@ -324,3 +324,58 @@ the kit's filler already keeps Activ fill 1.1 um from GatPoly and 0.42 um from A
 (AFil.c, AFil.c1), so only the resistor bodies, which carry PolyRes but no GatPoly,
 stay open to Activ fill. The rule script prints that area on its own
 (activ_nofill_open_um2) and the row stays pending.
+
+Nulling resistor against gm2
+----------------------------
+
+The OTA's nulling resistor was one rppd bar of 11.6 kOhm. Its value is nearly flat in
+temperature and 10% low at bcs passives, while gm2 follows the second stage's current
+and temperature, so gm2 Rz ran from 0.80 at ss_bcs_hot (a right-half-plane zero near
+27 MHz, 59.9 deg of loop margin) to 1.36 at ss_cold. We replaced the bar with a PMOS
+in triode (XMrz, 40 um by 1.2 um) whose gate comes from a replica of the output stage.
+XM8 copies the VSG of XM6 at its current density, XM9 below it sets the gate of XMrz,
+and XM10 carries 0.5 uA. The source of XMrz sits at the gate of XM6, so its VSG is that
+of XM9 and its conductance follows gm2 over process, temperature and IREF.
+
+gm2 Rz now reads 1.32 to 1.57 over the five corners, IREF 0.85 to 1.2 uA and VOUT 1.3
+and 2.6 V (operating_point on the schematic with the gm of XM6 and the gds of XMrz
+printed, run once outside CI). The loop margin at gain 1 reads 65.5 deg or more in
+both polarities and at both IREF limits (loop, extracted, five corners). A wider
+XMrz (44 um) centred gm2 Rz on 1.21 to 1.43, but the margin at ss_bcs_hot fell to
+63.1 deg (loop on the schematic), so XMrz stays at 40 um.
+
+Feedthrough and the input pole
+------------------------------
+
+No nulling resistor gave the feedthrough stretch row: the OTA's output pole would
+have to sit near three times the crossover, which leaves under 55 deg. We placed a
+pole on INP inside the OTA, ahead of the input chopper: 20 kOhm of rppd and a 1.6 pF
+MIM, near 5 MHz. INN does not pass through it, so the loop does not see it. The
+feedthrough at ten times the crossover went from -24.9 dB (ss_cold) to -39.0 dB or
+better at every corner in both polarities (feedthrough, extracted).
+
+The pole costs little elsewhere. The input noise at 10 kHz reads 115 nV/rtHz at tt
+and 134.8 nV/rtHz at ss_hot against 132 before (noise, extracted), since the rppd adds
+about 18 nV/rtHz. The gain-8 bandwidth is unchanged within 2%. The gain-1 closed-loop
+bandwidth falls from 2.68 to 1.90 MHz at tt and from 2.08 to 1.49 MHz at ss_hot
+(closed_loop on the schematic, switched to gain 1 and swept to 1 GHz, run once
+outside CI).
+
+Model fit through the input pole
+--------------------------------
+
+The model bench took the OTA's open loop as VOUT / (VIN - TAP) from the VIN pin. With
+the input pole inside the OTA that ratio carries the pole's lag, about 20 deg at the
+gain-1 crossover, which is not in the loop, and the fitted gain-1 margins read low.
+The open loop is now taken from the node behind the pole. The model leaves out the
+input pole, which lies more than 20 times above the gain-8 bandwidth.
+
+Drawing the chopped amplifiers
+------------------------------
+
+The pair and load rows became six fingers, D A B B A D, in one diffusion, with the end
+dummies at the row's gate pitch. The bias cell's diode row kept its separate dummy
+islands, and the first draw of the new rows removed the helper that the bias script
+shared, so ``make gds`` stopped at the bias cell. The helper is back for that row.
+The dummies short their source and drain to the drain of the A device next to them,
+so the schematics carry them on d1 and LVS matches.

@@ -32,9 +32,9 @@ gds:
 test: setup
 	OMP_NUM_THREADS=1 $(PY) -m pytest -q tests
 
-# saturation margins of every OTA and buffer device
-op:
-	$(SIGNOFF) sim signoff/artpga.toml operating_point --corner $(CORNER) --schematic
+# saturation margins and switch overdrive on the extracted cells: make op CORNER=ss_hot
+op: gds
+	$(SIGNOFF) sim signoff/artpga.toml operating_point --corner $(CORNER)
 
 # Python packages go into a virtual environment, since Debian's own Python refuses pip.
 setup: $(VENV)/installed

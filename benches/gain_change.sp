@@ -2,6 +2,7 @@ artpga gain-change settling, all twelve code changes with skewed complement pins
 
 .param iref=1u
 .param polarity=0
+.param bit0=0 bit1=0
 .param tstart=10u twin=30u tedge=20n
 .param skew=1 dtrue={25n * (1 - skew)} dcomp={25n * (1 + skew)}
 .func edge(k, d) {tstart + k * twin + d}
@@ -19,10 +20,10 @@ Rsig sig vin 10k
 
 * GAIN BITS THROUGH 1 KOHM, 20 NS EDGES
 * Code sequence 0 1 0 2 0 3 1 2 1 3 2 3 0 runs every change once. skew = 1 puts the
-* complement edges 50 ns after the true ones, skew = -1 puts them 50 ns before. The dc
-* values serve the operating points that give the final levels.
-Vg0 g0s 0 dc 0 pwl(0 0
-+ {edge(0, dtrue)} 0 {edge(0, dtrue) + tedge} {vdd}
+* complement edges 50 ns after the true ones, skew = -1 puts them 50 ns before. bit0 and
+* bit1 set the level before the first edge, for the holds that give the final levels.
+Vg0 g0s 0 pwl(0 {vdd * bit0}
++ {edge(0, dtrue)} {vdd * bit0} {edge(0, dtrue) + tedge} {vdd}
 + {edge(1, dtrue)} {vdd} {edge(1, dtrue) + tedge} 0
 + {edge(4, dtrue)} 0 {edge(4, dtrue) + tedge} {vdd}
 + {edge(6, dtrue)} {vdd} {edge(6, dtrue) + tedge} 0
@@ -30,8 +31,8 @@ Vg0 g0s 0 dc 0 pwl(0 0
 + {edge(9, dtrue)} {vdd} {edge(9, dtrue) + tedge} 0
 + {edge(10, dtrue)} 0 {edge(10, dtrue) + tedge} {vdd}
 + {edge(11, dtrue)} {vdd} {edge(11, dtrue) + tedge} 0)
-Vg0b g0bs 0 dc {vdd} pwl(0 {vdd}
-+ {edge(0, dcomp)} {vdd} {edge(0, dcomp) + tedge} 0
+Vg0b g0bs 0 pwl(0 {vdd * (1 - bit0)}
++ {edge(0, dcomp)} {vdd * (1 - bit0)} {edge(0, dcomp) + tedge} 0
 + {edge(1, dcomp)} 0 {edge(1, dcomp) + tedge} {vdd}
 + {edge(4, dcomp)} {vdd} {edge(4, dcomp) + tedge} 0
 + {edge(6, dcomp)} 0 {edge(6, dcomp) + tedge} {vdd}
@@ -39,8 +40,8 @@ Vg0b g0bs 0 dc {vdd} pwl(0 {vdd}
 + {edge(9, dcomp)} 0 {edge(9, dcomp) + tedge} {vdd}
 + {edge(10, dcomp)} {vdd} {edge(10, dcomp) + tedge} 0
 + {edge(11, dcomp)} 0 {edge(11, dcomp) + tedge} {vdd})
-Vg1 g1s 0 dc 0 pwl(0 0
-+ {edge(2, dtrue)} 0 {edge(2, dtrue) + tedge} {vdd}
+Vg1 g1s 0 pwl(0 {vdd * bit1}
++ {edge(2, dtrue)} {vdd * bit1} {edge(2, dtrue) + tedge} {vdd}
 + {edge(3, dtrue)} {vdd} {edge(3, dtrue) + tedge} 0
 + {edge(4, dtrue)} 0 {edge(4, dtrue) + tedge} {vdd}
 + {edge(5, dtrue)} {vdd} {edge(5, dtrue) + tedge} 0
@@ -48,8 +49,8 @@ Vg1 g1s 0 dc 0 pwl(0 0
 + {edge(7, dtrue)} {vdd} {edge(7, dtrue) + tedge} 0
 + {edge(8, dtrue)} 0 {edge(8, dtrue) + tedge} {vdd}
 + {edge(11, dtrue)} {vdd} {edge(11, dtrue) + tedge} 0)
-Vg1b g1bs 0 dc {vdd} pwl(0 {vdd}
-+ {edge(2, dcomp)} {vdd} {edge(2, dcomp) + tedge} 0
+Vg1b g1bs 0 pwl(0 {vdd * (1 - bit1)}
++ {edge(2, dcomp)} {vdd * (1 - bit1)} {edge(2, dcomp) + tedge} 0
 + {edge(3, dcomp)} 0 {edge(3, dcomp) + tedge} {vdd}
 + {edge(4, dcomp)} {vdd} {edge(4, dcomp) + tedge} 0
 + {edge(5, dcomp)} 0 {edge(5, dcomp) + tedge} {vdd}
@@ -86,26 +87,36 @@ set vref_peak_worst = -1
 set final_error_worst = -1
 
 * FINAL LEVELS
-* Each code's final level is its DC operating point at the same input.
-op
-let supply = v(vdd)
-set supply = "$&supply"
+* Each code is held from power-up with its first edge a second away, and its final level
+* is the mean of the hold's last 5 us. The operating point at gain 4 fails to converge
+* on the extracted cells, so the hold starts from zero (uic). A hold that still moves by
+* 0.1 mV over those 5 us leaves the level at -1 V, so that every change into it fails.
 set finals = ( )
 foreach code 0 1 2 3
-  let high0 = $supply * ($code % 2)
-  let high1 = $supply * floor($code / 2)
-  let low0 = $supply - high0
-  let low1 = $supply - high1
-  alter vg0 dc = $&high0
-  alter vg0b dc = $&low0
-  alter vg1 dc = $&high1
-  alter vg1b dc = $&low1
-  op
-  let level = v(vout)
+  let b0 = $code % 2
+  let b1 = floor($code / 2)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam tstart = 1
+  reset
+  tran 50n 30u 0 50n uic
+  let early = 1e3
+  let late = -1e3
+  let level = -1
+  meas tran early find v(vout) at=25u
+  meas tran late find v(vout) at=30u
+  meas tran level avg v(vout) from=25u to=30u
+  if abs(late - early) > 1e-4
+    let level = -1
+  end
   let gain = 2 ^ $code
   set finals = ( $finals "$&level" )
   echo "vout_final_g{$&gain}_v = $&level"
+  destroy all
 end
+alterparam bit0 = 0
+alterparam bit1 = 0
+alterparam tstart = 10u
 
 * TWELVE CHANGES AT EACH SKEW
 * The window times repeat tstart and twin of the netlist. Steps are held to 10 ns,

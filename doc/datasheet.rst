@@ -39,8 +39,12 @@ Block diagram
                                          +------ t1    1 unit
                                          VREF = foot   1 unit
 
-The OTA is a two-stage Miller amplifier with an NMOS input pair and a nulling
-resistor. The buffer is a smaller two-stage Miller amplifier in unity gain. The
+The OTA is a two-stage Miller amplifier with an NMOS input pair. Its nulling
+resistor is a PMOS in triode biased from a small replica of the output stage, so
+it follows the second stage's transconductance, and a 20 kOhm, 1.6 pF pole on VIN
+inside the OTA keeps the input from feeding through above the loop crossover. The
+buffer is a smaller two-stage Miller amplifier in unity gain. The first stages of
+both are chopped. The
 ladder holds eight rhigh units of four bars with a graded MIM shunt across each unit,
 and CMOS transmission gates select the tap that closes the loop at INN.
 
@@ -67,7 +71,7 @@ Pins
      - chopper polarity and its complement, at VSS or VDD; CHOP low is polarity A
    * - VIN
      - input
-     - signal input, a gate of the input pair
+     - signal input, through a 20 kOhm, 1.6 pF pole to the input chopper
    * - G0, G0B, G1, G1B
      - input
      - gain bits and their complements, at VSS or VDD
@@ -340,19 +344,21 @@ Layout
      - 34.9 by 28.6
      - 996
    * - artpga_ota
-     - 91.7 by 48.3
-     - 4427
+     - 114.3 by 85.7
+     - 9791
    * - artpga_buffer
-     - 91.7 by 41.9
-     - 3840
+     - 91.7 by 44.0
+     - 4032
    * - artpga_ladder
      - 141.8 by 198.6
      - 28166
 
 Sizes are the bounding boxes of the GDS that ``make gds`` writes. Each cell is drawn
 from the kit's PCells by layout/draw.py and has zero DRC errors and an LVS match in
-its own sign-off configuration. The input pair is common-centroid and the ladder is
-interdigitated with dummies. The top cell that joins the four is not drawn.
+its own sign-off configuration. The input pairs and mirror loads are common-centroid
+rows of six fingers in one diffusion, with a dummy at each end, and the ladder is
+interdigitated with dummies. The eight chopper and select switches of each amplifier
+sit in one bank on shared CHOP and CHOPB lines. The top cell that joins the four is not drawn.
 
 .. figure:: layout_artpga_bias.png
 

@@ -379,3 +379,15 @@ islands, and the first draw of the new rows removed the helper that the bias scr
 shared, so ``make gds`` stopped at the bias cell. The helper is back for that row.
 The dummies short their source and drain to the drain of the A device next to them,
 so the schematics carry them on d1 and LVS matches.
+
+Final levels of the gain-change bench
+-------------------------------------
+
+The gain-change bench took each code's final level from an operating point. On the
+extracted cells with the triode nulling resistor, the operating point at gain 4 failed
+(gmin and source stepping both failed) and ngspice kept the previous solution, so the
+final level of gain 4 read 1.462 V instead of 1.950 V and every change into gain 4
+read as never settled (gain_change at tt). Each final level now comes from a 30 us
+hold of the code from power-up, and a hold that still moves by 0.1 mV over its last
+5 us leaves the level unset, so the changes into it fail. The row then read 5.6 us
+at tt.

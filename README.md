@@ -5,7 +5,9 @@ power-management chip. It scales a divided-down rail or battery voltage, taken
 against a 1.3 V reference, by 1, 2, 4 or 8 into the 2 pF sampling capacitor of the
 chip's ADC. It is built from sg13_hv devices of IHP SG13G2 on the 3.3 V rail (3.0
 to 3.6 V, -40 to 85 C) and draws 16.7 uA at typical, including its 1 uA reference
-current. The IP has no logic and no trim.
+current. The first stages of the OTA and the buffer are chopped, so the chip can
+cancel their offset by converting in both polarities. The IP has no logic, no clock
+and no trim.
 
 The feedback is buffered. A unity-gain buffer copies the output to the top of the
 resistor ladder, so the weak output stage carries only the ADC's capacitor, and a
@@ -34,9 +36,10 @@ impedance instead of reaching the output.
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V, 0 V | |
 | IREF | input | 1 uA into the IP (0.85 to 1.2 uA) | reference current from the chip's bias generator |
-| VREF | input | 1.3 V | ladder foot, sinks the ladder current (1.0 uA at typical with VOUT at 2.6 V) |
+| VREF | input | 1.3 V, 50 Ohm or less up to 2 MHz | ladder foot, sinks the ladder current (1.0 uA at typical with VOUT at 2.6 V) |
 | VIN | input | VREF to VREF + 1.3 V / G | |
 | G0, G0B, G1, G1B | input | VSS or VDD | gain = 2^(2 G1 + G0) |
+| CHOP, CHOPB | input | VSS or VDD, complementary | chopper polarity, A with CHOP low |
 | VOUT | output | 1.3 to 2.6 V | into 2 pF |
 
 ## Blocks
@@ -44,8 +47,8 @@ impedance instead of reaching the output.
 | Cell | File | Content |
 |---|---|---|
 | artpga_bias | spice/artpga_bias.spice, layout/bias.py | NMOS reference diode of four unit fingers, rhigh and MIM filter on VBN; drawn, 34.9 by 28.6 um |
-| artpga_ota | spice/artpga_ota.spice, layout/amplifier.py | two-stage Miller OTA, NMOS pair of 40 um2 a side, 2 uA and 5 uA, 2.3 pF with 11.6 kOhm nulling; drawn, 91.7 by 48.3 um |
-| artpga_buffer | spice/artpga_buffer.spice, layout/amplifier.py | smaller two-stage Miller amplifier in unity gain, 2 uA and 5 uA, 0.29 pF with 41 kOhm nulling; drawn, 91.7 by 41.9 um |
+| artpga_ota | spice/artpga_ota.spice, layout/amplifier.py | two-stage Miller OTA with a chopped first stage, NMOS pair of 40 um2 a side, 2 uA and 5 uA, 2.3 pF with a triode nulling resistor biased from a 0.5 uA replica of the output stage, 20 kOhm and 1.6 pF input pole on INP; drawn, 114.3 by 85.7 um |
+| artpga_buffer | spice/artpga_buffer.spice, layout/amplifier.py | smaller two-stage Miller amplifier in unity gain with a chopped first stage, 2 uA and 5 uA, 0.29 pF with 41 kOhm nulling; drawn, 91.7 by 44.0 um |
 | artpga_ladder | spice/artpga_ladder.spice, layout/ladder.py | eight rhigh units of four bars, a graded MIM shunt across each unit, six CMOS transmission gates; drawn, 141.8 by 198.6 um |
 | artpga_core, artpga | spice/artpga.spice | the core wires the four blocks with estimated wire loads and keeps the two feedback joints as ports, which the loop benches break; the top joins them |
 
@@ -208,7 +211,7 @@ signed off. A run that ends in SIGNOFF OPEN has every failure on the pending lis
 |---|---|
 | `make sim` | the function bench at tt, printing the four settled gains |
 | `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner |
-| `make op CORNER=ss_cold` | saturation margins of every OTA and buffer device |
+| `make op CORNER=ss_cold` | saturation margins of every amplifier and bias device and the overdrive of every closed switch, on the extracted cells |
 | `make crossing BENCH=loop CORNER=ss_bcs_hot` | one bench at a crossing of corners |
 | `make gds` | the GDS of the four drawn cells in build/gds, from layout/draw.py |
 | `make test` | the benches' measurements on ideal stand-ins, the rule measurements on small layouts, the pole fit, the model and the datasheet tables, all with known answers (tests/) |

@@ -25,8 +25,12 @@ check: test gds signoff pending
 # GDS of the drawn cells from the kit's PCells: make gds [CELLS=artpga_ota]
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+# The kit's PCell library writes a fixed file name into the temporary folder and removes it,
+# so two drawings at once (the planted faults build in parallel) each get their own folder.
 gds:
-	klayout -zz -r layout/draw.py $(if $(CELLS),-rd cells=$(CELLS))
+	@folder=$$(mktemp -d) && status=0 && \
+	TMPDIR=$$folder klayout -zz -r layout/draw.py $(if $(CELLS),-rd cells=$(CELLS)) || status=$$?; \
+	rm -rf $$folder; exit $$status
 
 # the benches' own measurements on ideal stand-ins with known answers
 test: setup

@@ -4,6 +4,7 @@ artpga broken main loop, gains 1 to 8, output at 1.3, 2.0 and 2.6 V
 .param polarity=0
 .param gain=1 bit0=0 bit1=0 vtarget=2.0
 .param cadc=2p
+.param gain_top=8
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -46,6 +47,11 @@ Cadc vout vss {cadc}
 
 .options method=gear reltol=1e-4
 
+* HIGHEST GAIN OF THE RUN
+* Rows that judge gain 1 alone set gain_top = 1; the control block reads it from this
+* resistor on a node of its own.
+Rgaintop gaintop 0 {gain_top}
+
 .control
 save v(tap) v(fb) v(vout) vprobe#branch
 let pm_worst_g1 = 1000
@@ -54,8 +60,10 @@ let pm_worst_g4 = 1000
 let pm_worst_g8 = 1000
 let dc_gain_worst = 1000
 let lag_worst = -1000
+let gain_top = @rgaintop[resistance]
 
 foreach gain 1 2 4 8
+  if $gain <= gain_top
   foreach tenths 13 20 26
 
     * operating point for this code and output level
@@ -134,13 +142,16 @@ foreach gain 1 2 4 8
       end
     end
   end
+  end
 end
 
 echo "dc_gain_db = $&dc_gain_worst"
 echo "pm_deg = $&pm_worst_g1"
-echo "pm_g2_deg = $&pm_worst_g2"
-echo "pm_g4_deg = $&pm_worst_g4"
-echo "pm_g8_deg = $&pm_worst_g8"
+if gain_top >= 8
+  echo "pm_g2_deg = $&pm_worst_g2"
+  echo "pm_g4_deg = $&pm_worst_g4"
+  echo "pm_g8_deg = $&pm_worst_g8"
+end
 echo "ugf_mhz = $&ugf_mid"
 echo "buffer_lag_deg = $&lag_worst"
 .endc

@@ -18,7 +18,7 @@ folder = pathlib.Path(globals().get("out", HERE.parent / "build" / "gds"))
 folder.mkdir(parents=True, exist_ok=True)
 for name in wanted:
     if name not in CELLS:
-        sys.exit(f"no drawing for {name}; known: {', '.join(CELLS)}")
+        raise ValueError(f"no drawing for {name}; known: {', '.join(CELLS)}")
     module, function = CELLS[name]
     drawing = getattr(__import__(module), function)()
     drawing.write(folder / f"{name}.gds")

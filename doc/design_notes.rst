@@ -391,3 +391,28 @@ read as never settled (gain_change at tt). Each final level now comes from a 30 
 hold of the code from power-up, and a hold that still moves by 0.1 mV over its last
 5 us leaves the level unset, so the changes into it fail. The row then read 5.6 us
 at tt.
+
+Operating points of the chopped buffer
+--------------------------------------
+
+With the chopped cells drawn, the operating point of buffer_loop at tt failed at
+VOUT = 2.0 V on the extracted netlists (gmin and source stepping failed, and the
+transient fallback either stopped or settled with VOUT at the rail), while the
+schematics converged at every level. Putting the schematic buffer into the extracted
+set, or replacing its four series rppd bars by ideal resistors, made every level
+converge, so the cause is the r3_cmc bars of the drawn nulling resistor, the same
+model that needed rshunt before. Nodesets, more iterations, KLU and a larger gmin did
+not help. rshunt = 1e10 makes every level converge with no fallback. It adds about
+0.26 nA at 2.6 V to each node, which moves a tap of the ladder by about 40 uV and
+no row measurably. The analog configurations of the single cells keep 1e12.
+
+Drawing in parallel
+-------------------
+
+The planted faults rebuild the GDS in parallel, and one build stopped with
+"No such file or directory: /tmp/bondpad_code_pre.py". The kit's PCell library
+writes a preprocessed module under a fixed name in the temporary folder and removes
+it after loading, so two KLayout processes at once remove each other's file. Each
+``make gds`` now runs KLayout with a temporary folder of its own. The same run
+showed that an unknown cell name left ``make gds`` with exit 0, because KLayout
+swallows ``sys.exit`` with a message; the script now raises an error instead.

@@ -402,9 +402,12 @@ schematics converged at every level. Putting the schematic buffer into the extra
 set, or replacing its four series rppd bars by ideal resistors, made every level
 converge, so the cause is the r3_cmc bars of the drawn nulling resistor, the same
 model that needed rshunt before. Nodesets, more iterations, KLU and a larger gmin did
-not help. rshunt = 1e10 makes every level converge with no fallback. It adds about
-0.26 nA at 2.6 V to each node, which moves a tap of the ladder by about 40 uV and
-no row measurably. The analog configurations of the single cells keep 1e12.
+not help. rshunt = 1e10 made every level converge with no fallback, but its leakage
+from every node of the ladder (about 0.15 nA each) shifted the clocked offset at gain 8
+to 1.05 mV (chop_clock at tt, eight samples), since the ladder carries only about
+0.5 uA. rshunt = 3e11 also converges at every level, with no fallback, and reads
+0.019 to 0.038 mV there, which is within the spread of the static polarities. The
+analog configurations of the single cells keep 1e12.
 
 Drawing in parallel
 -------------------

@@ -54,6 +54,11 @@ Iprobe 0 fb dc 0 ac 0
 
 .options method=gear reltol=1e-4
 
+* START OF THE OPERATING POINT
+* The drawn buffer's series rppd bars leave Newton cycling at some levels when it starts
+* from zero. These nodesets only set where it starts.
+.nodeset v(vout)={vlevel} v(fb)={vlevel} v(tap)={vlevel} v(inn)={vlevel} v(xcore.xota.first)={vdd - 0.8} v(xcore.xota.zero)={vdd - 0.8} v(xcore.xbuffer.first)={vdd - 0.8} v(xcore.xbuffer.mid)={vdd - 0.8}
+
 .control
 save v(fb) vprobe#branch vhold#branch
 let pm_worst = 1000

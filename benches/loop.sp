@@ -52,6 +52,11 @@ Cadc vout vss {cadc}
 * resistor on a node of its own.
 Rgaintop gaintop 0 {gain_top}
 
+* START OF THE OPERATING POINT
+* The drawn buffer's series rppd bars leave Newton cycling at some levels when it starts
+* from zero. These nodesets only set where it starts.
+.nodeset v(vout)={vtarget} v(fb)={vtarget} v(xcore.xota.first)={vdd - 0.8} v(xcore.xota.zero)={vdd - 0.8} v(xcore.xbuffer.first)={vdd - 0.8} v(xcore.xbuffer.mid)={vdd - 0.8}
+
 .control
 save v(tap) v(fb) v(vout) vprobe#branch
 let pm_worst_g1 = 1000

@@ -39,6 +39,11 @@ Cadc vout vss 2p
 
 .options method=gear reltol=1e-4
 
+* START OF THE OPERATING POINT
+* The drawn buffer's series rppd bars leave Newton cycling at some levels when it starts
+* from zero. These nodesets only set where it starts.
+.nodeset v(xdut.xcore.xota.first)={vdd - 0.8} v(xdut.xcore.xota.zero)={vdd - 0.8} v(xdut.xcore.xbuffer.first)={vdd - 0.8} v(xdut.xcore.xbuffer.mid)={vdd - 0.8}
+
 .control
 let noise_worst = 0
 

@@ -6,18 +6,19 @@ Rvbn vbn vss 1meg
 .ends artpga_bias
 
 * two poles, DC gain that moves with the input level, offset and supply coupling
+* The pole nodes carry the names of the drawn cell's inner nodes, which benches nodeset.
 * The chopper pins give the sign of the offset that flips (sa_offset) and leave
 * sa_residual alone. Equal pins take the gain away, as both pins low do in the OTA.
 .subckt artpga_ota vdd vss vbn inp inn out chop chopb
 Bsign sign vss V = (v(chopb) - v(chop)) / {vdd}
 Bgain n1 vss V = {sa_gain} * (1 + {sa_slope} * (v(inp) - 2.0))
 + * (abs(v(sign)) * (v(inp) - v(inn) + {sa_residual}) + v(sign) * {sa_offset})
-R1 n1 n2 1k
-C1 n2 vss {1 / (6.283185307 * 1e3 * sa_p1)}
-E2 n3 vss n2 vss 1
-R2 n3 n4 1k
-C2 n4 vss {1 / (6.283185307 * 1e3 * sa_p2)}
-Bout n5 vss V = v(n4) + {sa_supply} * v(vdd)
+R1 n1 first 1k
+C1 first vss {1 / (6.283185307 * 1e3 * sa_p1)}
+E2 n3 vss first vss 1
+R2 n3 zero 1k
+C2 zero vss {1 / (6.283185307 * 1e3 * sa_p2)}
+Bout n5 vss V = v(zero) + {sa_supply} * v(vdd)
 Rout n5 out {sa_rout}
 Idd vdd vss {sa_idd}
 * input junction to the VDD well
@@ -29,12 +30,12 @@ Dinput inp vdd standin_junction
 .subckt artpga_buffer vdd vss vbn inp inn out chop chopb
 Rnoise inp in2 {sb_rnoise}
 Bgain m1 vss V = {sb_gain} * (v(in2) - v(inn))
-R1 m1 m2 1k
-C1 m2 vss {1 / (6.283185307 * 1e3 * sb_p1)}
-E2 m3 vss m2 vss 1
-R2 m3 m4 1k
-C2 m4 vss {1 / (6.283185307 * 1e3 * sb_p2)}
-E3 out vss m4 vss 1
+R1 m1 first 1k
+C1 first vss {1 / (6.283185307 * 1e3 * sb_p1)}
+E2 m3 vss first vss 1
+R2 m3 mid 1k
+C2 mid vss {1 / (6.283185307 * 1e3 * sb_p2)}
+E3 out vss mid vss 1
 .ends artpga_buffer
 
 * units of 1, 1, 2 and 4 from the foot, and the tree of gates

@@ -52,7 +52,10 @@ Ctap tap vss {ctap}
 Vprobe fb fbinn dc 0 ac 0
 Iprobe 0 fb dc 0 ac 0
 
-.options method=gear reltol=1e-4
+* A small-signal bench takes a larger shunt to ground on every node than the
+* precision benches, because its operating points at some levels converge only
+* with it. The 0.1 nS moved the buffer margin at tt by 0.1 deg against 3.3 pS.
+.options method=gear reltol=1e-4 rshunt=1e10
 
 * START OF THE OPERATING POINT
 * The drawn buffer's series rppd bars leave Newton cycling at some levels when it starts

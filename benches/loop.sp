@@ -45,7 +45,10 @@ Iprobe 0 tap dc 0 ac 0
 * ADC LOAD
 Cadc vout vss {cadc}
 
-.options method=gear reltol=1e-4
+* A small-signal bench takes a larger shunt to ground on every node than the
+* precision benches, because its operating points at some levels converge only
+* with it. The 0.1 nS moved the buffer margin at tt by 0.1 deg against 3.3 pS.
+.options method=gear reltol=1e-4 rshunt=1e10
 
 * HIGHEST GAIN OF THE RUN
 * Rows that judge gain 1 alone set gain_top = 1; the control block reads it from this

@@ -36,7 +36,10 @@ Rchopb chopbs chopb 1k
 Xdut vdd vss iref vref vin g0 g0b g1 g1b chop chopb vout artpga
 Cadc vout vss 2p
 
-.options method=gear reltol=1e-4
+* A small-signal bench takes a larger shunt to ground on every node than the
+* precision benches, because its operating points at some levels converge only
+* with it. The 0.1 nS moved the buffer margin at tt by 0.1 deg against 3.3 pS.
+.options method=gear reltol=1e-4 rshunt=1e10
 
 * START OF THE OPERATING POINT
 * The drawn buffer's series rppd bars leave Newton cycling at some levels when it starts

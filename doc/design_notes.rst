@@ -409,6 +409,13 @@ to 1.05 mV (chop_clock at tt, eight samples), since the ladder carries only abou
 0.019 to 0.038 mV there, which is within the spread of the static polarities. The
 analog configurations of the single cells keep 1e12.
 
+The whole run then still failed buffer_loop at ss_cold with IREF at 0.85 and 1.2 uA.
+The small-signal benches (loop, buffer_loop, closed_loop, feedthrough, psrr, noise)
+now set rshunt = 1e10 in their own options and give Newton a start near the solution
+with nodesets on the inner nodes of both amplifiers, while the precision benches
+keep 3e11 from the configuration. With both, buffer_loop converges at every level and
+IREF at ss_cold with no fallback, and its margin at tt moved by 0.1 deg.
+
 Drawing in parallel
 -------------------
 

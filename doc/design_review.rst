@@ -12,7 +12,13 @@ buffer's 5 uA stage, the buffer loop closed at DC only, the floorplans, the kept
 shunt grading, the analog configurations, the own rule measurements and the layout
 fault) was reviewed once more from the requirements and the plan alone, which gave
 R26 to R31. The plan as changed by the model, its fit and bench, the drawn bias cell
-and the datasheet was reviewed in the same way, which gave R32 to R38. Each row
+and the datasheet was reviewed in the same way, which gave R32 to R38. A review of
+the built amplifier (B1 to B11) and of the plan for the chopped first stage (C1 to C3)
+came next. B8 to B10 (the top macro and the model's independence, slew and range)
+belong to later work and are not in this table. The plan as changed by the chopped
+stages, the triode nulling resistor with its replica and the input pole was reviewed
+once more from the requirements and the plan alone, with decks of the reviewer's own
+from the plan's sizes, which gave N1 to N4. Each row
 below gives the failing case,
 its severity, the fix or the reason for none, the test or run that covers it, and
 the result so far. Results name the bench and corner that gave them, from ``signoff

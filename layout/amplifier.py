@@ -328,6 +328,21 @@ def switch_bank(plan, x0, y0, widths):
             "chopb_x": joins["chopb"][0], "chopb_y": joins["chopb"][1]}
 
 
+def bias_row(plan, row, drain_key, y_drain, y_source, y_bias):
+    """An NMOS current source on VBN: drains to a track below, sources down to the tie,
+    gates joined above and dropped onto the vbn track."""
+    for index in range(row.fingers + 1):
+        if index % 2:
+            plan.strip(row, index, drain_key, y_drain)
+        else:
+            plan.strip_to(row, index, y_source)
+    plan.gate_bar(row, False, 0.58, range(row.fingers))
+    plan.box("Metal1", row.gate(0) - 0.2, row.top + 0.3, row.gate(row.fingers - 1) + 0.2, row.top + 0.6)
+    for index in range(row.fingers - 1):
+        plan.via12((row.gate(index) + row.gate(index + 1)) / 2, y_bias)
+        plan.track("vbn", y_bias, row.gate(index), row.gate(index + 1))
+
+
 def ring(plan, width, height):
     """A ptap1 ring whose strips keep a gap at the corners and are joined there in Metal1."""
     plan.tie("ptap1", 0, 0, width, RING)
@@ -377,17 +392,8 @@ def floorplan(sizes):
     y_tail_track = snap(tie_a + RING + 0.3)
     y_tail = snap(tie_a + RING + 1.0)
     tail = Row(draw, "nmosHV", x_left, y_tail, tail_w, tail_l, tail_ng)
-    for index in range(tail_ng + 1):
-        if index % 2:
-            plan.strip(tail, index, "tail_low", y_tail_track)
-        else:
-            plan.strip_to(tail, index, tie_a + 0.5)
     y_vbn = snap(tail.top + 0.45)
-    plan.gate_bar(tail, False, 0.58, range(tail_ng))
-    plan.box("Metal1", tail.gate(0) - 0.2, tail.top + 0.3, tail.gate(tail_ng - 1) + 0.2, tail.top + 0.6)
-    for index in range(tail_ng - 1):
-        plan.via12((tail.gate(index) + tail.gate(index + 1)) / 2, y_vbn)
-        plan.track("vbn", y_vbn, tail.gate(index), tail.gate(index + 1))
+    bias_row(plan, tail, "tail_low", y_tail_track, tie_a + 0.5, y_vbn)
     tie_b = snap(tail.top + 1.0)
 
     # CHOPPER SWITCHES above the tail row, left of the pair
@@ -522,16 +528,7 @@ def floorplan(sizes):
         sink_w10, sink_l10, sink_ng10 = triode["sink"]
         x_sink10 = snap(max(tail.right, pair.right, x_drive) + 1.5)
         sink10 = Row(draw, "nmosHV", x_sink10, y_tail, sink_w10, sink_l10, sink_ng10)
-        for index in range(sink_ng10 + 1):
-            if index % 2:
-                plan.strip(sink10, index, "rzgate_low", y_tail_track)
-            else:
-                plan.strip_to(sink10, index, tie_a + 0.5)
-        plan.gate_bar(sink10, False, 0.58, range(sink_ng10))
-        plan.box("Metal1", sink10.gate(0) - 0.2, sink10.top + 0.3, sink10.gate(sink_ng10 - 1) + 0.2, sink10.top + 0.6)
-        for index in range(sink_ng10 - 1):
-            plan.via12((sink10.gate(index) + sink10.gate(index + 1)) / 2, y_vbn)
-            plan.track("vbn", y_vbn, sink10.gate(index + 1))
+        bias_row(plan, sink10, "rzgate_low", y_tail_track, tie_a + 0.5, y_vbn)
         plan.box("ThickGateOx", sink10.x - TGO_X, y_tail - TGO_Y, sink10.right + TGO_X, sink10.top + TGO_Y)
         plan.trunk(snap(sink10.diffusion(1) + 0.6), "rzgate_low", "rzgate")
         draw.nofill(sink10.box())

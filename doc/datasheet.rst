@@ -4,7 +4,7 @@ artpga datasheet
 artpga is a programmable-gain amplifier for the telemetry channel of a
 power-management chip. It scales a divided-down rail or battery voltage, taken
 against a 1.3 V reference, by 1, 2, 4 or 8 into the 2 pF sampling capacitor of the
-chip's ADC. It is built from sg13_hv devices of IHP SG13G2 and draws 16.7 uA from
+chip's ADC. It is built from sg13_hv devices of IHP SG13G2 and draws 17.2 uA from
 the 3.3 V rail at typical, its 1 uA reference current included.
 
 - Gains 1, 2, 4 and 8, set by two bits and their complements
@@ -129,6 +129,11 @@ Operating conditions
      - 1.0
      - 1.2
      - uA
+   * - Source impedance at VREF, up to 2 MHz
+     -
+     -
+     - 50
+     - Ohm
    * - Reference VREF
      -
      - 1.3
@@ -149,6 +154,10 @@ Operating conditions
      - 10
      -
      - kOhm
+
+The supply current scales with IREF: at tt it reads 14.8 uA with IREF at 0.85 uA
+and 20.4 uA at 1.2 uA, against 17.2 uA at 1 uA, where the specification's limit of
+20 uA applies (supply bench at tt, run once outside CI).
 
 The five corners of the characteristics below are tt (3.3 V, 27 C), ss_cold
 (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V,
@@ -173,9 +182,9 @@ The chip can use the pins in three ways:
 - clocked, where CHOP toggles at up to about 25 kHz and the ADC samples at the end of
   each half period, which must be at least as long as the polarity-change settling time.
 
-CHOP and CHOPB must be complementary whenever VDD is up. Equal levels open both loops,
-VOUT and FB then run to a rail, and VREF takes the ladder current at a railed FB (see
-the power sequence below).
+CHOP and CHOPB must be complementary whenever VDD is up. Equal levels join the pair's
+inputs and the mirror's drains, so both loops lose their gain and the output is not
+defined by VIN (see the power sequence below).
 
 Power sequence
 --------------
@@ -184,16 +193,18 @@ Power sequence
   VIN, so VIN above VDD forward-biases them into the VDD well.
 - CHOP and CHOPB may sit low together while VDD ramps. VOUT reaches its level within the
   settling time once they are driven apart.
-- While FB sits at a rail the ladder takes up to (3.6 V - 1.3 V) / 8 R_u from VREF, about
-  2.8 uA at bcs passives and 85 C, against 1.6 uA in operation.
+- While both pins are low, FB sits within 35 mV of VSS and VREF sources up to 1.49 uA
+  into the ladder (0.68 uA at ss_cold, 1.49 uA at ss_bcs_hot), so the reference must
+  source as well as sink current during power-up.
 
 Gain change
 -----------
 
 The settling time after a gain change holds with each complement pin up to 50 ns
-ahead of or behind its gain bit, with 20 ns edges through 1 kOhm. During a change VREF
-takes a short current peak while the tap tree passes through the illegal codes, and
-VREF must stay within its impedance limit at that current.
+ahead of or behind its gain bit, with 20 ns edges through 1 kOhm. While the pins are
+apart the tap tree passes through an illegal code, so VREF takes a current peak of up
+to 25.5 uA (ff_cold) and VOUT moves up to 145 mV beyond the span between its two levels
+(ss_cold) before it settles.
 
 Views
 -----
@@ -247,7 +258,9 @@ the gain that the code selects it holds
 Each gain has its own set, because INN sits at a different level at each gain for
 the same output. The fit (model/fit.py, scipy least squares) reads ngspice .ac
 results at VOUT = 2.0 V and writes the set as artpga_fit.svh, which the model
-includes. The model is linear about VREF. It has no slew rate, offset, noise,
+includes. The open loop is taken behind the OTA's input pole, which the model leaves
+out; it lies near 5 MHz, more than 20 times above the gain-8 bandwidth. The model has
+no chopper pins. The model is linear about VREF. It has no slew rate, offset, noise,
 supply dependence or output clipping, so large steps and the edges of the output
 range must be judged on the transistors.
 
@@ -263,7 +276,11 @@ model bench makes there: ``make model-sweep`` (50 points a decade from 10 kHz to
 each gain, 1 ns step). The transistors' figures come from the same model bench run
 (closed-loop .ac at VOUT = 2.0 V) and from the small_step bench (``make bench
 BENCH=small_step``, the same 10 mV step through 10 kOhm with a 1 ns edge), both on
-the extracted cells at tt.
+the extracted cells at tt. The two tables below were made before the first stages
+were chopped and the input pole was added to the OTA. The pole moves the transistors'
+gain-1 bandwidth from about 2.7 to about 1.9 MHz at tt (closed_loop on the schematic,
+switched to gain 1), which the model, without the pole, does not follow; the records
+have not been made again since.
 
 .. list-table:: Closed-loop -3 dB frequency at tt (kHz)
    :header-rows: 1

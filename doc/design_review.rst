@@ -439,3 +439,156 @@ cells extracted from R32 on.
      - gain_error_g8_sample_pct at the five corners, offset at tt with 300
        samples
      - -0.68% (ss_cold, 40 samples) and -0.56 to +0.58% (tt, 300 samples).
+   * - B1
+     - ss_bcs_hot and ss_cold. The OTA's rppd nulling resistor does not track gm2:
+       gm2 Rz reads 0.80 at ss_bcs_hot (right-half-plane zero, 59.9 deg) and 1.36
+       at ss_cold (feedthrough -24.9 dB).
+     - major
+     - A PMOS in triode (XMrz) whose gate comes from a 0.5 uA replica of the output
+       stage (XM8, XM9, XM10), so that its conductance follows gm2.
+     - loop at five corners, IREF rows and polarity-B rows; gm2 Rz from
+       operating_point on the schematic with the gm of XM6 and the gds of XMrz
+       printed, run once outside CI
+     - Loop margin 65.6 deg or more, 65.5 deg with IREF at 1.2 uA and 65.5 deg in
+       polarity B, worst at ss_bcs_hot (``signoff run signoff/artpga.toml`` on
+       commit 9f6197f (SIGNOFF PASS), extracted). gm2 Rz reads 1.32 to 1.57
+       over the five corners, IREF and VOUT (schematic, once).
+   * - B2
+     - Every corner. The feedthrough stretch row cannot reach -30 dB through the
+       loop, since the output pole would have to sit near three times the crossover.
+     - major
+     - A pole on INP inside the OTA, ahead of the input chopper: 20 kOhm of rppd
+       and a 1.6 pF MIM, near 5 MHz.
+     - feedthrough and noise at five corners
+     - Feedthrough -39.3 dB or less (ss_hot) in both polarities, noise 135.1 nV/rtHz
+       at ss_hot (``signoff run signoff/artpga.toml`` on commit 9f6197f
+       (SIGNOFF PASS), extracted). The gain-1 bandwidth falls from 2.68 to
+       1.90 MHz at tt (closed_loop on the schematic, switched to gain 1,
+       once).
+   * - B3
+     - ss_cold. A gain change with the complement pins 50 ns apart takes 21.6 uA
+       from VREF and dips 67 mV the wrong way, and no bench drives the pins apart.
+     - major
+     - The locked gain-change row with both skews at every corner; the bench prints
+       the peak VREF current and the largest excursion; the datasheet gives the
+       allowed skew.
+     - gain_change at five corners
+     - Met: 7.2 us or less (ss_hot) with both skews. VREF peaks at 25.5 uA (ff_cold)
+       and VOUT moves up to 145 mV beyond its span (ss_cold) (``signoff run
+       signoff/artpga.toml`` on commit 9f6197f (SIGNOFF PASS), extracted).
+   * - B4
+     - tt and ff_cold. 500 Ohm in series with VREF gives -0.26% and -0.30% of
+       gain-8 error, which with the mismatch spread uses up 1%.
+     - major
+     - The pin tables ask for 50 Ohm or less up to 2 MHz, and transfer and offset
+       take the source resistance as a parameter, 50 Ohm in the rows.
+     - transfer and offset at five corners
+     - Gain error at gain 8 with 50 Ohm: -0.027% at worst (ss_bcs_hot); the 40
+       samples spread -0.43 to +0.43% at three sigma, every corner (``signoff
+       run signoff/artpga.toml`` on commit 9f6197f (SIGNOFF PASS), extracted).
+   * - B5
+     - Headroom was read only on the schematic, at gain 1, for the amplifier
+       devices alone.
+     - minor
+     - operating_point copies the node voltages of the extracted cells onto kit
+       replicas of each device, at every gain, both polarities and both ends of the
+       output range, the bias diode and every closed switch included.
+     - headroom_mv and tg_overdrive_mv at five corners
+     - headroom_mv 262.3 mV at worst (the buffer output PMOS at 2.6 V, ss_bcs_hot),
+       tg_overdrive_mv 393.4 mV (ss_cold) (``signoff run signoff/artpga.toml``
+       on commit 9f6197f (SIGNOFF PASS), extracted).
+   * - B6
+     - The kit's filler covers the ladder bars and the pair rows with metal.
+     - high
+     - The kit's no-fill layers over the bar arrays, the rppd bars and the MOS rows;
+       the rule script fails a cell without them.
+     - rules of every drawn cell (nofill_uncovered_um2)
+     - No uncovered area in any cell (signoff run of the four cell configurations).
+       The Activ blockage stays off the resistor bodies and is pending with
+       its tool reason.
+   * - B7
+     - The pair and load dummies were separate islands, so the two halves saw
+       different stress.
+     - medium
+     - Rows of six fingers, D A B B A D, in one diffusion at the row's gate pitch,
+       in the OTA and the buffer; the dummies are in the schematics for LVS.
+     - LVS of the OTA and the buffer; offset at five corners
+     - LVS matches for the OTA and the buffer with the dummies in the schematics;
+       offset 5.03 mV at three sigma, every corner (``signoff run
+       signoff/artpga.toml`` on commit 9f6197f (SIGNOFF PASS), extracted).
+   * - B11
+     - The datasheet's headline read 158 kHz where its table gave 139 kHz, a row
+       run at tt alone showed min = typ = max, and the tables claimed the run of the
+       commit that carried them.
+     - medium
+     - The generator writes the headline figures from the run, marks a row run at
+       one corner, and records the commit and verdict of the run.
+     - tests/test_datasheet.py; make datasheet after the whole run
+     - tests/test_datasheet.py passes; the tables and headline in doc/ were written
+       from the whole run and name its commit and verdict.
+   * - C1
+     - ss_bcs_hot. Rz trimmed for the output-select gate reads 54.7 deg.
+     - high
+     - No trim; the select gates are sized for the pole at the drain node.
+     - loop and buffer_loop in both polarities with the IREF rows
+     - Loop 65.5 deg or more and buffer 61.7 deg or more (ss_bcs_hot, IREF 0.85 uA,
+       polarity B) in both polarities and at both IREF limits (``signoff run
+       signoff/artpga.toml`` on commit 9f6197f (SIGNOFF PASS), extracted).
+   * - C2
+     - CHOP equal to CHOPB opens both loops and VOUT and FB run to a rail.
+     - high
+     - The function bench holds both pins low through the supply ramp and then
+       drives them apart; the datasheet states the power sequence and the VREF
+       current at a railed FB.
+     - function_chop_release_us at five corners
+     - VOUT settles 1.26 us or less after release (ss_cold). While both pins are low,
+       FB sits within 35 mV of VSS and VREF sources up to 1.49 uA (ss_bcs_hot)
+       (``signoff run signoff/artpga.toml`` on commit 9f6197f (SIGNOFF PASS),
+       extracted).
+   * - C3
+     - VIN present before VDD forward-biases the input chopper's PMOS junctions.
+     - low
+     - Power sequence in the datasheet, and a power-up case with VIN first.
+     - function_vin_first_release_us at five corners
+     - 0.19 us or less (ss_cold) (``signoff run signoff/artpga.toml`` on commit
+       9f6197f (SIGNOFF PASS), extracted).
+   * - N1
+     - ff_cold, gain 1. With the input pole inside the OTA, the model bench's
+       VOUT / (VIN - TAP) carries the pole's lag, about 20 to 30 deg at the
+       crossover, and the fitted gain-1 margins read low.
+     - minor
+     - The open loop is taken from the node behind the pole (filtered). The model
+       leaves the pole out, more than 20 times above the gain-8 bandwidth.
+     - model at five corners
+     - The model's fitted gain-1 margins read within 0.7 deg of the loop bench at
+       VOUT = 2.0 V at every corner, and the gain-8 bandwidth -0.43 to +0.12%
+       from the transistors (``signoff run signoff/artpga.toml`` on commit
+       9f6197f (SIGNOFF PASS), extracted).
+   * - N2
+     - tt, IREF 1.2 uA. The supply current scales with IREF and, estimated from
+       the plan's sizes, reaches 20.2 uA.
+     - minor
+     - None needed for the row, which holds at IREF 1 uA as specified; the
+       datasheet gives the supply current at both IREF limits.
+     - supply at tt with IREF 1.2 uA, run once outside CI
+     - 14.8 uA at IREF 0.85 uA and 20.4 uA at 1.2 uA, against 17.2 uA at 1 uA (supply
+       at tt, extracted, once). The datasheet states it.
+   * - N3
+     - Both chopper pins low: estimated from the plan's sizes, VOUT stays in range
+       (1.48 to 1.67 V) instead of railing, so the ADC cannot flag the state.
+     - minor
+     - The datasheet states what the state does, from the function bench's hold.
+     - function at five corners (fb_railed_v, vref_railed_ua)
+     - In the drawn design FB sits within 35 mV of VSS while both pins are low, so
+       the state is not in range; the datasheet states it (``signoff run
+       signoff/artpga.toml`` on commit 9f6197f (SIGNOFF PASS), extracted).
+   * - N4
+     - gm2 Rz lands at 1.35 to 1.48 instead of 1.3.
+     - minor
+     - None. A wider XMrz (44 um) centres gm2 Rz on 1.3 but costs 2 deg at
+       ss_bcs_hot; the target is the margin, and gm2 Rz above 1.3 keeps the zero in
+       the left half-plane.
+     - loop at five corners; operating_point with gm2 and XMrz printed, once
+     - Loop margin 65.5 deg or more at every corner (``signoff run
+       signoff/artpga.toml`` on commit 9f6197f (SIGNOFF PASS), extracted);
+       with XMrz at 44 um, 63.1 deg at ss_bcs_hot (schematic, once).

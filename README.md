@@ -4,7 +4,7 @@ artpga is a low-power programmable-gain amplifier for the telemetry channel of a
 power-management chip. It scales a divided-down rail or battery voltage, taken
 against a 1.3 V reference, by 1, 2, 4 or 8 into the 2 pF sampling capacitor of the
 chip's ADC. It is built from sg13_hv devices of IHP SG13G2 on the 3.3 V rail (3.0
-to 3.6 V, -40 to 85 C) and draws 16.7 uA at typical, including its 1 uA reference
+to 3.6 V, -40 to 85 C) and draws 17.2 uA at typical, including its 1 uA reference
 current. The first stages of the OTA and the buffer are chopped, so the chip can
 cancel their offset by converting in both polarities. The IP has no logic, no clock
 and no trim.
@@ -58,56 +58,69 @@ Every NMOS current source is a multiple of the bias diode's 2u/4u finger (0.25 u
 
 The four cells are drawn (layout/), and every row below simulates their extracted
 netlists. The top cell that joins them is not drawn, so its wiring is still the
-schematic's wire-load estimates. The figures come from `signoff run
-signoff/artpga.toml` at the five corners (the four locked ones and ss_bcs_hot),
-which ends in SIGNOFF PASS. Each is the worst over the output levels that its bench
-runs (VOUT at 1.3, 2.0 and 2.6 V, or both ends of each gain's input range), and
-over the corners where the worst corner is named. The datasheet (doc/datasheet.rst)
-gives min, typ and max of every row.
+schematic's wire-load estimates. The figures come from one `signoff run
+signoff/artpga.toml` at the five corners (the four locked ones and ss_bcs_hot), on
+commit 9f6197f, which ended in SIGNOFF PASS after 1454 s on 8 cores. Each is the
+worst over the output levels that its bench runs (VOUT at 1.3, 2.0 and 2.6 V, or
+both ends of each gain's input range), over the corners, and over both chopper
+polarities where a row runs both. The datasheet (doc/datasheet.rst) gives min, typ
+and max of every row.
 
 | Row | Limit | Worst | Corner | View | Status |
 |---|---|---|---|---|---|
-| Settled gain error, worst gain, typical (%) | at most 1 | 0.010 | tt | extracted | met |
-| Settled gain error, worst gain (%) | at most 1 | 0.015 | ss_bcs_hot | extracted | met |
-| Loop DC gain, gain 1 (dB) | at least 66 | 95.8 | ss_bcs_hot | extracted | met |
-| Loop phase margin, gain 1 (deg) | at least 55 | 59.9 | ss_bcs_hot | extracted | met |
-| Buffer phase margin (deg) | at least 55 | 69.5 | ss_bcs_hot | extracted | met |
-| Gain-8 bandwidth (kHz) | at least 100 | 158 | ss_hot | extracted | met |
-| Gain error at gain 8 (%) | within 1 | 0.010 | ss_bcs_hot | extracted | met |
-| Offset at gain 8, mean and three sigma, 40 samples (mV) | within 12 | 6.1 | tt | extracted | met |
-| PSRR at 1 kHz, gain 1 (dB) | at least 45 | 62.9 | ss_hot | extracted | met |
-| Supply current (uA) | at most 20 | 16.7 | tt | extracted | met |
-| Model gain-8 bandwidth against the transistors (%) | within 10 | -0.62 | ss_bcs_hot | model against extracted | met |
-| Feedthrough at ten times crossover (dB, stretch) | at most -30 | -24.9 | ss_cold | extracted | missed |
-| Input noise at 10 kHz (nV/rtHz, stretch) | at most 200 | 132 | ss_hot | extracted | met |
+| Settled gain error, worst gain, typical (%) | at most 1 | 0.014 | tt | extracted | met |
+| Settled gain error, worst gain (%) | at most 1 | 0.018 | ss_bcs_hot | extracted | met |
+| Loop DC gain, gain 1 (dB) | at least 66 | 95.7 | ss_bcs_hot | extracted | met |
+| Loop phase margin, gain 1 (deg) | at least 55 | 65.6 | ss_bcs_hot | extracted | met |
+| Buffer phase margin (deg) | at least 55 | 66.2 | ss_bcs_hot | extracted | met |
+| Gain-8 bandwidth (kHz) | at least 100 | 154 | ss_hot | extracted | met |
+| Gain error at gain 8, VREF through 50 Ohm (%) | within 1 | -0.027 | ss_bcs_hot | extracted | met |
+| Offset at gain 8, mean and three sigma, 40 samples (mV) | within 12 | 4.96 | tt | extracted | met |
+| PSRR at 1 kHz, gain 1 (dB) | at least 45 | 62.8 | ss_hot | extracted | met |
+| Supply current (uA) | at most 20 | 17.2 | tt | extracted | met |
+| Gain-change settling to 1.3 mV, both skews (us) | at most 15 | 7.2 | ss_hot | extracted | met |
+| Model gain-8 bandwidth against the transistors (%) | within 10 | -0.43 | ss_hot | model against extracted | met |
+| Feedthrough at ten times crossover (dB, stretch) | at most -30 | -39.3 | ss_hot | extracted | met |
+| Input noise at 10 kHz (nV/rtHz, stretch) | at most 200 | 135 | ss_hot | extracted | met |
 
 The project adds rows of its own for the spread of IREF, which comes from the chip,
-for mismatch at every corner and for the model's own bandwidth (same run).
+the second chopper polarity, mismatch at every corner, the chopped mode, events that
+the chip causes, headroom and the model's own bandwidth (same run).
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Loop phase margin, gain 1, IREF 0.85 and 1.2 uA (deg) | at least 55 | 58.7 | ss_bcs_hot, 0.85 uA | met |
-| Buffer phase margin, IREF 0.85 and 1.2 uA (deg) | at least 55 | 66.9 | ss_bcs_hot, 0.85 uA | met |
-| Gain-8 bandwidth, IREF 0.85 uA (kHz) | at least 100 | 139 | ss_hot | met |
-| Offset at gain 8, mean and three sigma, 40 samples at every corner (mV) | within 12 | 6.2 | ss_cold | met |
-| Gain-8 error of each sample, mean and three sigma, 40 samples at every corner (%) | within 1 | -0.68 | ss_cold | met |
-| Gain-8 bandwidth of the model, fitted at the corner (kHz) | at least 100 | 158 | ss_hot | met |
+| Loop phase margin, gain 1, IREF 0.85 and 1.2 uA (deg) | at least 55 | 65.5 | ss_bcs_hot, 1.2 uA | met |
+| Loop phase margin, gain 1, polarity B, with the IREF limits (deg) | at least 55 | 65.5 | ss_bcs_hot, 1.2 uA | met |
+| Loop DC gain, gain 1, polarity B (dB) | at least 66 | 95.7 | ss_bcs_hot | met |
+| Loop phase margin, gain 1, only wiring on VOUT (deg) | at least 55 | 80.6 | ss_bcs_hot | met |
+| Buffer phase margin, IREF 0.85 and 1.2 uA (deg) | at least 55 | 64.0 | ss_bcs_hot, 0.85 uA | met |
+| Buffer phase margin, polarity B, with the IREF limits (deg) | at least 55 | 61.7 | ss_bcs_hot, 0.85 uA | met |
+| Gain-8 bandwidth, IREF 0.85 uA, both polarities (kHz) | at least 100 | 135 | ss_hot | met |
+| Offset at gain 8, mean and three sigma, 40 samples at every corner (mV) | within 12 | 5.03 | ss_cold | met |
+| Gain-8 error of each sample, mean and three sigma, 40 samples at every corner (%) | within 1 | -0.43 | ss_bcs_hot | met |
+| Chopped offset at gain 8, mean of both polarities, three sigma of 40 samples at every corner (mV) | within 0.25 | 0.058 | ss_cold | met |
+| Chopped offset with CHOP clocked at 20 kHz, eight samples, tt only (mV) | within 0.25 | 0.038 | tt | met |
+| Settling after a polarity change, gain 8, eight samples (us) | at most 15 | 3.43 | ss_hot | met |
+| ADC kickback, 2 pF from VSS through 1 kOhm at VOUT 2.6 V, gains 1 and 8 (us) | at most 15 | 4.02 | ss_hot | met |
+| Release after both chopper pins low through the supply ramp (us) | at most 15 | 1.26 | ss_cold | met |
+| The same release with VIN up before VDD (us) | at most 15 | 0.19 | ss_cold | met |
+| Least saturation margin, every amplifier and bias device, every gain, both polarities (mV) | at least 50 | 262 | ss_bcs_hot | met |
+| Least overdrive of the better half of every closed switch (mV) | at least 100 | 393 | ss_cold | met |
+| Gain-8 bandwidth of the model, fitted at the corner (kHz) | at least 100 | 156 | ss_hot | met |
 
-A run of 300 samples at tt with every cell extracted puts the gain-8 error of the
-samples between -0.56% and +0.58% (mean and three sigma, sigma 0.19%), inside the
-0.6% that the plan budgets, and the offset between -6.1 and +5.9 mV (`signoff sim
-signoff/artpga.toml offset --corner tt --samples 300`). The 40 samples of the own
-rows read up to 0.68% (ss_cold), against 0.49% before the bias cell was drawn. A
-sigma taken from 40 samples scatters by about 11%, and this one reads 17% above the
-300-sample figure.
+The headroom rows read the extracted cells: operating_point copies the node voltages
+of the extracted netlists onto kit replicas of each device, at every gain, both
+polarities and both ends of the output range (`make op CORNER=ss_bcs_hot`). The least
+margin is on the buffer's output PMOS at 2.6 V, and the least switch overdrive on a
+ladder gate with the tap near 1.6 V.
 
-Every device of the OTA and the buffer stays in saturation at both ends of the
-output range at every corner. The least margin (|VDS| above VDSAT) is 262 mV, on
-the buffer's output PMOS at 2.6 V and ss_bcs_hot (operating_point bench on the
-schematic netlists, `make op CORNER=ss_bcs_hot`).
+The chopped first stages take the offset at gain 8 from 5.0 mV to 0.058 mV at three
+sigma when the ADC averages the two polarities. A polarity change settles in 3.4 us
+or less, so CHOP can be clocked at up to about 25 kHz with the ADC sampling at the end
+of each half period (doc/datasheet.rst, Chopped mode).
 
-The loop keeps 71.7 deg or more at gains 2 to 8 at every corner, and the buffer
-lags the output by 6.9 deg or less at the gain-1 crossover (loop bench).
+The loop keeps 75.2 deg or more at gains 2 to 8 at every corner, and the buffer
+lags the output by 6.7 deg or less at the gain-1 crossover (loop bench, same run).
 
 ### Drawn cells
 
@@ -117,15 +130,18 @@ ff_cold, with zero DRC errors and an LVS match, one row on the block alone, and 
 measurements of two of the kit's rules (layout/rules.py): the largest distance from
 any part of an N+ area outside a well to a substrate tie (LU.b), the least space
 beside a wide line less its rule, and in the ladder the metal or MIM over the rhigh
-bodies. Each configuration ends in SIGNOFF PASS, and the ladder's also catches its
-planted layout fault (a tap strap one head off, which LVS refuses).
+bodies. Each configuration ends in SIGNOFF OPEN, whose only open item is the Activ fill
+blockage over the resistor bodies (signoff/pending, a row that the extraction tool
+forces), and the ladder's also catches its planted layout fault (a tap strap one head
+off, which LVS refuses). The figures below come from one run of each configuration on
+commit 4eeea4a.
 
 | Cell | Block row | Limit | Worst (corner) | LU.b distance (um) | Wide-line spacing margin (um) | Metal over rhigh (um2) |
 |---|---|---|---|---|---|---|
-| artpga_bias | OTA tail copy at 0.35 V of drain, 1 uA into IREF (uA), five corners | 1.9 to 2.1 | 1.946 (ss_cold) | 3.0 | 0.21 | |
-| artpga_ota | DC gain in unity feedback (dB) | at least 80 | 100.7 (ss_hot) | 12.0 | 0.26 | |
-| artpga_buffer | DC gain in unity feedback (dB) | at least 66 | 79.3 (ss_hot) | 14.0 | 0.26 | |
-| artpga_ladder | gain-2, gain-4 and gain-8 tap ratios at 1.4 MHz against DC (%) | within 20 | -9.5 (ff_cold, gain 2) | 4.6 | 0.16 | 0 |
+| artpga_bias | OTA tail copy at 0.35 V of drain, 1 uA into IREF (uA), five corners | 1.9 to 2.1 | 1.947 (ss_cold) | 3.0 | 0.21 | |
+| artpga_ota | DC gain in unity feedback (dB) | at least 80 | 100.7 (ss_hot) | 12.0 | 0.05 | |
+| artpga_buffer | DC gain in unity feedback (dB) | at least 66 | 79.3 (ss_hot) | 14.0 | 0.05 | |
+| artpga_ladder | gain-2, gain-4 and gain-8 tap ratios at 1.4 MHz against DC (%) | within 20 | -8.6 (ff_cold, gain 2) | 4.6 | 0.16 | 0 |
 
 The drawn ladder puts 529 to 561 fF on FB at 2 MHz (ladder_block), 69 fF more than
 the schematic ladder at tt, against 150 fF budgeted. Its high-frequency ratio stays
@@ -164,13 +180,19 @@ one-pole section in exact discrete form, so the step does not set the answer.
 The command bench `model` (model/bench.tcl) runs ngspice .ac on the extracted cells
 at the corner, fits the poles with model/fit.py (scipy least squares), runs the
 model in Icarus with sine tones and compares its gain-8 bandwidth with the
-transistors' at VOUT = 2.0 V. The model reads -0.62% (ss_bcs_hot) to +0.02%
+transistors' at VOUT = 2.0 V. The model reads -0.43% (ss_hot) to +0.12%
 (ss_cold) from the transistors. The fit also reports the loop's crossover and
-margin at each gain; at gain 1 they are 1.23 to 2.11 MHz and 60.8 to 72.1 deg.
+margin at each gain; at gain 1 they are 1.24 to 2.12 MHz and 66.6 to 72.9 deg, within
+0.7 deg of the loop bench at the same output level. The open loop is taken behind the
+OTA's input pole, which the model leaves out, as it does the chopper pins.
 
 The planted circuit fault ota_miller_doubled (tests/faults/) doubles the OTA's
 Miller capacitor in the schematic and the layout. The model's gain-8 bandwidth then
-falls to 78.7 kHz at ss_hot, and its own row (at least 100 kHz) catches it.
+falls to 77.6 kHz at ss_hot, and its own row (at least 100 kHz) catches it. The
+planted fault chop_mirror_select_swapped puts the chopper's mirror-select gates on
+the wrong pins in the switch table and both schematics, so the diode is the drain that
+drives the second stage; the loop's DC gain falls to 45 to 48 dB and its row catches
+it. Both runs come from the same whole run.
 
 Records too long for CI come from the model (`make model-sweep`, `make model-step`)
 and are in the datasheet, beside the transistors' closed loop and their 10 mV step
@@ -200,12 +222,16 @@ model's sweep, and the layout pictures by doc/plot_layout.py from the GDS that
 
 ## Use
 
-The project needs the sign-off tool `signoff`, ngspice with the OSDI models,
-KLayout, Magic, Netgen, Icarus Verilog and tclsh, and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Python
-packages go into a virtual environment in build/venv (`make setup`). Only a run that ends in SIGNOFF PASS is
-signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list
-(signoff/pending), which `make check` prints.
+The project needs the sign-off tool `signoff`, whose last line is the verdict, and
+ngspice with the OSDI models, KLayout, Magic, Netgen, Icarus Verilog and tclsh, and
+the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages go into a virtual environment
+in build/venv (`make setup`). Only a run that ends in SIGNOFF PASS is signed off. A
+run that ends in SIGNOFF OPEN has every failure on the pending list (signoff/pending),
+which `make check` prints.
+
+On a fresh clone `make sim` is the first command to try. It draws the four cells
+into build/gds first, since every bench simulates their extraction, and so do
+`make bench`, `make op` and `make model-fit`.
 
 | Command | What it runs |
 |---|---|

@@ -150,23 +150,30 @@ shunts keep their schematic grading.
 
 ### Crossings
 
-The loop and block benches were also run once at corners that the sign-off corners
-do not hold (benches/crossings.toml, `make crossing BENCH=loop
+The loop, buffer, closed-loop and supply benches were also run once at corners that
+the sign-off corners do not hold (benches/crossings.toml, `make crossing BENCH=loop
 CORNER=ff_hot_low`): ff transistors at 85 C and 3.0 V with bcs passives, ff with wcs
 passives at -40 C and 3.6 V, ss with bcs passives at -40 C, and ss at -40 C and
-3.6 V, each also with IREF at 0.85 and 1.2 uA where it matters. These runs simulate
-the extracted cells and are not part of CI.
+3.6 V, each also with IREF at 0.85 and 1.2 uA and in both chopper polarities where the
+rows run them. These runs simulate the extracted cells of commit ed5b766 and are not
+part of CI.
 
 | Figure | Worst | Where |
 |---|---|---|
-| Loop phase margin, gain 1 | 59.0 deg | ff, bcs, 85 C, 3.0 V, IREF 0.85 uA |
-| Loop phase margin, gains 2 to 8 | 71.8 deg | ff, bcs, 85 C, 3.0 V, IREF 0.85 uA |
-| Buffer phase margin | 67.3 deg | ff, bcs, 85 C, 3.0 V, IREF 0.85 uA |
-| Buffer lag at the loop crossover | 6.9 deg | ff, bcs, 85 C, 3.0 V, IREF 0.85 uA |
-| Gain-8 bandwidth | 185 kHz | ss, wcs, -40 C, 3.6 V, IREF 0.85 uA |
-| Current into VREF, VOUT at 2.6 V | 1.53 uA | ff, bcs, 85 C, 3.0 V |
-| OTA alone, phase margin | 66.3 deg | ff, bcs, 85 C, 3.0 V |
-| Ladder ratio at 1.4 MHz against DC, any tap | -9.4% | ss, bcs, -40 C, 3.0 V, gain 2 |
+| Loop phase margin, gain 1 | 65.5 deg | ff, bcs, 85 C, 3.0 V, IREF 1.2 uA |
+| Loop phase margin, gains 2 to 8 | 75.1 deg | ff, bcs, 85 C, 3.0 V |
+| Buffer phase margin | 62.3 deg | ff, wcs, -40 C, 3.6 V, IREF 1.2 uA, polarity B |
+| Buffer lag at the loop crossover | 6.7 deg | ff, bcs, 85 C, 3.0 V |
+| Gain-8 bandwidth | 179 kHz | ss, wcs, -40 C, 3.6 V, IREF 0.85 uA |
+| Current into VREF, VOUT at 2.6 V | 1.52 uA | ff, bcs, 85 C, 3.0 V |
+| Supply current | 17.7 uA | ff, bcs, 85 C, 3.0 V |
+
+One case did not give a figure: buffer_loop at ss, -40 C and 3.6 V with VOUT at 2.6 V,
+where the operating point did not converge (gmin and source stepping failed, and the
+transient fallback left VOUT at the rail), so its margin there is not measured. The
+same bench converges at the five sign-off corners, and the case stands in the pending
+list. The OTA alone and the ladder were not run again at the crossings after the
+chopped stages were drawn.
 
 ## Model
 

@@ -398,4 +398,8 @@ Limitations
 
 - The top-level wiring is not drawn. Its load on VBN, VOUT, FB, the tap and VIN is
   estimated at 10 to 20 fF a net.
-- Noise is estimated from .noise only.
+- Noise is estimated from .noise only, with CHOP held. ngspice has no periodic noise
+  analysis, so the noise of the clocked mode is not estimated.
+- The clocked mode is simulated at tt only (eight mismatch samples); the static
+  polarities are simulated at every corner.
+- The model has no chopper pins and leaves out the OTA's input pole.

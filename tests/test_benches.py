@@ -222,24 +222,10 @@ def test_noise_takes_worst_gain_in_both_orders(tmp_path, rnoise, worst_gain):
 
 def step_figures(gain, p=DEFAULTS):
     """Rise time (ns), overshoot (%) and settling to 0.1% (us) of the stand-ins' closed loop."""
-    from scipy import signal
-
-    def two_pole_tf(dc, pole1, pole2):
-        w1, w2 = 2 * math.pi * pole1, 2 * math.pi * pole2
-        return np.array([dc]), np.polymul([1 / w1, 1], [1 / w2, 1])
-
-    ota_num, ota_den = two_pole_tf(p["sa_gain"], p["sa_p1"], p["sa_p2"])
-    buffer_num, buffer_den = two_pole_tf(p["sb_gain"], p["sb_p1"], p["sb_p2"])
-    # H = A / (1 + A Ab / ((1 + Ab) G)), with A = a/d and Ab = b/e
-    numerator = np.polymul(ota_num, np.polyadd(buffer_den, buffer_num)) * gain
-    denominator = np.polyadd(np.polymul(ota_den, np.polyadd(buffer_den, buffer_num)) * gain,
-                             np.polymul(ota_num, buffer_num))
-    time = np.linspace(0, 14e-6, 700001)
-    _, response = signal.step(signal.lti(numerator, denominator), T=time)
-    final = response[-1]
-    rise = time[np.argmax(response >= 0.9 * final)] - time[np.argmax(response >= 0.1 * final)]
-    overshoot = max(0.0, 100 * (response.max() - final) / final)
-    outside = np.nonzero(np.abs(response - final) > 1e-3 * final)[0]
+    time, response = closed_response(gain, p, 14e-6, 700001)
+    rise = time[np.argmax(response >= 0.9)] - time[np.argmax(response >= 0.1)]
+    overshoot = max(0.0, 100 * (response.max() - 1))
+    outside = np.nonzero(np.abs(response - 1) > 1e-3)[0]
     return rise * 1e9, overshoot, time[outside[-1]] * 1e6
 
 
@@ -270,7 +256,8 @@ def settled_output(p, gain, vin):
 
 
 def closed_response(gain, p, end, points=300001):
-    """Normalized step response of the stand-ins' closed loop at one gain."""
+    """Normalized step response of the stand-ins' closed loop at one gain,
+    H = A / (1 + A Ab / ((1 + Ab) G)) with two-pole A and Ab."""
     from scipy import signal
 
     def two_pole_tf(dc, pole1, pole2):

@@ -93,7 +93,7 @@ Xota_m7 out vbn vss vss sg13_hv_nmos w=40u l=4u ng=20 ; XM7
 Xota_m8 ota_replica ota_replica vdd vdd sg13_hv_pmos w=8u l=1.2u ng=1 ; XM8
 Xota_m9 ota_rzgate ota_rzgate ota_replica vdd sg13_hv_pmos w=8u l=1.2u ng=1 ; XM9
 Xota_m10 ota_rzgate vbn vss vss sg13_hv_nmos w=4u l=4u ng=2 ; XM10
-Xota_mrz ota_first ota_rzgate ota_zero vdd sg13_hv_pmos w=40u l=1.2u ng=1 ; XMrz
+Xota_mrz ota_first ota_rzgate ota_zero vdd sg13_hv_pmos w=40u l=1.2u ng=4 ; XMrz
 
 Xn_ota_inn1 tap gate_chopb ota_gate1 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; XNinn1
 Xp_ota_inn1 tap gate_chop ota_gate1 vdd sg13_hv_pmos w=3u l=0.45u ng=1 ; XPinn1

@@ -426,3 +426,24 @@ it after loading, so two KLayout processes at once remove each other's file. Eac
 ``make gds`` now runs KLayout with a temporary folder of its own. The same run
 showed that an unknown cell name left ``make gds`` with exit 0, because KLayout
 swallows ``sys.exit`` with a message; the script now raises an error instead.
+
+A stale replica in the operating-point bench
+--------------------------------------------
+
+The operating-point bench reads each device's margin from a replica biased at the
+extracted cell's node voltages, with the sizes typed from the schematics. The replica
+of XMrz kept one finger after the schematic went to four, which the bench's current
+balance could not see, since XMrz carries no DC current. tests/test_netlists.py now
+compares every replica's W, L and ng with its schematic device. The margins did not
+move (424.5 mV at tt).
+
+Buffer loop at a cold crossing
+------------------------------
+
+buffer_loop at ss transistors, -40 C and 3.6 V (a crossing outside CI) found no
+operating point at VOUT = 2.6 V, even with rshunt 1e10 and the inner nodesets, and the
+transient fallback left VOUT at the rail. The same case converged when the nodesets
+of VOUT, FB, the tap and INN were typed as 2.6 V for a run of that level alone. The
+deck's nodesets are written with the level parameter but, within one deck that steps
+the level with alterparam, they appear to keep the default level of 2.0 V, so the
+start is poor at the ends of the range. The case stays in the pending list.

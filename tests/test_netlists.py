@@ -101,3 +101,43 @@ def test_unknown_device_fails():
     text = ".subckt broken a b\nXM1 a b a a sg13_xx_nmos w=1u l=1u\n.ends broken\n"
     with pytest.raises(AssertionError):
         floating_nets(text, {})
+
+
+# OPERATING-POINT REPLICAS
+
+def sizes(words):
+    """w, l and ng of a kit device line, ng defaulting to 1."""
+    values = dict(word.split("=", 1) for word in words if "=" in word)
+    return values.get("w"), values.get("l"), values.get("ng", "1")
+
+
+def replicas(text):
+    """Each replica line of the operating-point deck as (cell, device, sizes)."""
+    found = []
+    for raw in text.splitlines():
+        if not raw.startswith("X") or ";" not in raw:
+            continue
+        line, device = raw.split(";", 1)
+        words = line.split()
+        cell = next(name for name in ("ota", "buffer", "bias", "ladder") if f"{name}_" in words[0])
+        found.append((cell, device.strip(), sizes(words)))
+    return found
+
+
+def test_operating_point_replicas_match_the_schematics():
+    schematics = {}
+    for cell in ("ota", "buffer", "bias", "ladder"):
+        elements = subcircuits((ROOT / "spice" / f"artpga_{cell}.spice").read_text())[f"artpga_{cell}"][1]
+        schematics[cell] = {words[0]: sizes(words) for words in elements}
+    found = replicas((ROOT / "benches" / "operating_point.sp").read_text())
+    assert len(found) > 50
+    stale = [(cell, device, size, schematics[cell].get(device)) for cell, device, size in found
+             if schematics[cell].get(device) != size]
+    assert not stale
+
+
+def test_a_stale_replica_is_found():
+    text = "Xota_m6 out ota_first vdd vdd sg13_hv_pmos w=80u l=1.2u ng=4 ; XM6\n"
+    (cell, device, size), = replicas(text)
+    schematic = subcircuits((ROOT / "spice" / "artpga_ota.spice").read_text())["artpga_ota"][1]
+    assert {words[0]: sizes(words) for words in schematic}[device] != size

@@ -255,7 +255,7 @@ into build/gds first, since every bench simulates their extraction, and so do
 | `make plots` | the curves and layout pictures in doc/ |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`. On a clean
-clone of commit 7b8e1d1 with an empty HOME it took 1429 s on 8 cores, the apt packages
+clone of commit 337d3b2 with an empty HOME it took 1547 s on 8 cores, the apt packages
 and the virtual environment included, and ended with exit 0: SIGNOFF PASS for
 signoff/artpga.toml and SIGNOFF OPEN for the four cell configurations, whose only open
 item is the Activ fill blockage row of the pending list.

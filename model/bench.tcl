@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Run by signoff as the command bench "model", from the project's root.
+# Run by signoff as the command benches "model" (tones) and "model_step" (steps), from
+# the project's root: tclsh model/bench.tcl [tones|steps]
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -37,83 +38,142 @@ proc run {log args} {
     return $output
 }
 
+# A deck of the header, the netlist and the given bodies, run by ngspice in the folder
+proc simulate {name title bodies} {
+    set deck $name.sp
+    set handle [open $deck w]
+    puts $handle "$title at $::corner"
+    puts $handle ".include $::header"
+    puts $handle ".include $::netlist"
+    foreach body $bodies {
+        puts -nonewline $handle $body
+    }
+    close $handle
+    set output [run $name.log ngspice -b $deck]
+    if {[regexp -line {^Error|^.*[Ee]rror:|simulation\(s\) aborted|[Tt]imestep too small} $output line]} {
+        fail "ngspice reported an error ($line), see $name.log"
+    }
+    return $output
+}
+
+proc source_text {path} {
+    set handle [open [file join $::root $path]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc need_files {names} {
+    foreach name $names {
+        if {![file exists $name]} {
+            fail "ngspice wrote no $name"
+        }
+    }
+}
+
+set mode [expr {$argc > 0 ? [lindex $argv 0] : "tones"}]
+if {$mode ni {tones steps}} {
+    fail "unknown mode $mode, give tones or steps"
+}
 set root [pwd]
 set dir [need SIGNOFF_DIR]
 set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set corner [need SIGNOFF_CORNER]
+set vdd [need SIGNOFF_VDD]
+set vref [need SIGNOFF_VREF]
 set python [file join $root build venv bin python]
-foreach tool [list $python] {
-    if {![file executable $tool]} {
-        fail "missing $tool (make setup)"
-    }
+if {![file executable $python]} {
+    fail "missing $python (make setup)"
 }
 foreach tool {ngspice iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
         fail "missing tool $tool"
     }
 }
-
-# TRANSISTORS
-# Open loop, feedback and closed loop at each gain, then the gain-8 bandwidth.
-set deck [file join $dir response.sp]
-set handle [open $deck w]
-puts $handle "artpga responses for the model fit at $corner"
-puts $handle ".include $header"
-puts $handle ".include $netlist"
-set body [open [file join $root model response.sp]]
-puts -nonewline $handle [read $body]
-close $body
-close $handle
-
-cd $dir
-set output [run ngspice.log ngspice -b $deck]
-if {[regexp -line {^Error|^.*[Ee]rror:} $output line]} {
-    fail "ngspice reported an error ($line), see ngspice.log"
-}
-figures $output spice
-if {![info exists spice(transistor_bw_g8_khz)] || $spice(transistor_bw_g8_khz) <= 0} {
-    fail "ngspice gave no gain-8 bandwidth, see ngspice.log"
-}
-foreach gain {1 2 4 8} {
-    foreach kind {open_loop feedback closed_loop} {
-        if {![file exists ${kind}_g$gain]} {
-            fail "ngspice wrote no ${kind}_g$gain, see ngspice.log"
-        }
-    }
-}
-
-# FIT
 set env(PYTHONDONTWRITEBYTECODE) 1
 set env(OMP_NUM_THREADS) 1
-set output [run fit.log $python [file join $root model fit.py] $dir \
-    --svh [file join $dir artpga_fit.svh] --label "$corner, VOUT 2.0 V"]
-figures $output fit
+cd $dir
+
+# TRANSISTORS FOR THE FIT
+# Open loop, feedback, closed loop and input pole at each gain, DC points, codes, slew
+# and the chopper, at VOUT = 2.0 V.
+set output [simulate response "artpga responses for the model fit" [list [source_text model/response.sp]]]
+set handle [open large_signal.txt w]
+foreach line [split $output \n] {
+    if {[regexp {^\s*[a-z0-9_]+ = \S+\s*$} $line]} {
+        puts $handle [string trim $line]
+    }
+}
+close $handle
+figures $output spice
+if {![info exists spice(transistor_bw_g8_khz)] || $spice(transistor_bw_g8_khz) <= 0} {
+    fail "ngspice gave no gain-8 bandwidth, see response.log"
+}
+set written {input_pin input_source}
 foreach gain {1 2 4 8} {
-    foreach name [list loop_ugf_g${gain}_mhz loop_pm_g${gain}_deg fit_residual_pct] {
+    lappend written open_loop_g$gain feedback_g$gain closed_loop_g$gain
+}
+need_files $written
+
+# FIT
+set output [run fit.log $python [file join $root model fit.py] $dir \
+    --svh [file join $dir artpga_fit.svh] --figures large_signal.txt --label "$corner, VOUT 2.0 V"]
+figures $output fit
+foreach name {fit_residual_pct input_pole_mhz} {
+    if {![info exists fit($name)]} {
+        fail "the fit printed no $name, see fit.log"
+    }
+}
+foreach gain {1 2 4 8} {
+    foreach name [list loop_ugf_g${gain}_mhz loop_pm_g${gain}_deg fit_form_g$gain] {
         if {![info exists fit($name)]} {
             fail "the fit printed no $name, see fit.log"
         }
     }
 }
-
-# MODEL
-set image [file join $dir tones.vvp]
-run iverilog.log iverilog -g2012 -I $dir -I [file join $root model] -o $image \
-    [file join $root model artpga_model.sv] [file join $root model tones.sv]
-figures [run tones.log vvp -n $image] model
-if {![info exists model(model_bw_g8_khz)]} {
-    fail "the tone bench printed no model_bw_g8_khz, see tones.log"
+foreach name [lsort [array names fit]] {
+    puts "$name = $fit($name)"
 }
 
-# FIGURES
-set transistors $spice(transistor_bw_g8_khz)
-set error [expr {100.0 * ($model(model_bw_g8_khz) - $transistors) / $transistors}]
-puts "transistor_bw_g8_khz = $transistors"
-puts "model_bw_g8_khz = $model(model_bw_g8_khz)"
-puts "bw_g8_error_pct = [format %.3f $error]"
-foreach gain {1 2 4 8} {
-    puts "loop_ugf_g${gain}_mhz = $fit(loop_ugf_g${gain}_mhz)"
-    puts "loop_pm_g${gain}_deg = $fit(loop_pm_g${gain}_deg)"
+if {$mode eq "tones"} {
+    # GAIN-8 BANDWIDTH OF THE MODEL
+    run iverilog.log iverilog -g2012 -I $dir -I [file join $root model] -o tones.vvp \
+        [file join $root model artpga_model.sv] [file join $root model tones.sv]
+    figures [run tones.log vvp -n tones.vvp] model
+    if {![info exists model(model_bw_g8_khz)]} {
+        fail "the tone bench printed no model_bw_g8_khz, see tones.log"
+    }
+    set transistors $spice(transistor_bw_g8_khz)
+    set error [expr {100.0 * ($model(model_bw_g8_khz) - $transistors) / $transistors}]
+    puts "transistor_bw_g8_khz = $transistors"
+    puts "model_bw_g8_khz = $model(model_bw_g8_khz)"
+    puts "bw_g8_error_pct = [format %.3f $error]"
+    exit 0
 }
-puts "fit_residual_pct = $fit(fit_residual_pct)"
+
+# TRANSISTOR STEPS
+# Output steps at each gain, then the twelve gain changes of the gain-change bench at
+# both skews, on its own circuit.
+simulate steps "artpga output steps for the model" [list [source_text model/steps.sp]]
+set changes [source_text benches/gain_change.sp]
+set circuit [string range $changes [expr {[string first \n $changes] + 1}] [expr {[string first .control $changes] - 1}]]
+if {$circuit eq "" || [string first .control $changes] < 0} {
+    fail "benches/gain_change.sp has no circuit ahead of its .control block"
+}
+simulate changes "artpga gain changes for the model" [list $circuit [source_text model/changes.sp]]
+need_files {step_g1 step_g2 step_g4 step_g8 gain_change_late gain_change_early}
+
+# THE SAME ON THE MODEL
+run iverilog.log iverilog -g2012 -I $dir -I [file join $root model] -o replay.vvp \
+    [file join $root model artpga_model.sv] [file join $root model replay.sv]
+run replay.log vvp -n replay.vvp +prefix=[file join $dir model_] +vdd=$vdd +vref=$vref
+
+# COMPARISON
+set output [run compare.log $python [file join $root model compare.py] $dir \
+    --model [file join $dir model_] --table [file join $dir compare.csv]]
+figures $output compare
+if {![info exists compare(settle_error_pct)]} {
+    fail "the comparison printed no settle_error_pct, see compare.log"
+}
+puts $output

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +25,11 @@ OPEN_LOOP_TOP_HZ = 10e6
 OPEN_LOOP_BOTTOM_HZ = 1.0
 FEEDBACK_SPAN = 3.0
 
+# The input RC has its pole near 5 MHz from the pin and near 3 MHz from the bench
+# source, so both responses are fitted up to 20 MHz.
+INPUT_TOP_HZ = 20e6
+SOURCE_OHM = 10e3
+
 # A fit is rejected when the RMS of the complex log error, log(model / data) with
 # the phase unwrapped, exceeds 0.05 (about 5 % in magnitude or 3 deg in phase).
 RESIDUAL_LIMIT = 0.05
@@ -31,6 +38,33 @@ RESIDUAL_LIMIT = 0.05
 # singularity that the band cannot see then stops at the upper bound instead of
 # drifting to an arbitrary frequency.
 BOUND_FACTOR = 1e3
+
+# A pair with Q at or below 0.5 is two real poles, which the real form covers.
+PAIR_Q_RANGE = (0.5, 20.0)
+PAIR_Q_STARTS = (0.7, 2.0, 6.0)
+
+# The fitted closed loop must match the measured one in bandwidth and peaking.
+CLOSED_LOOP_LIMIT = 0.03
+
+CODE_PATTERNS = ("0000", "0001", "0010", "0011", "0100", "0111",
+                 "1000", "1011", "1100", "1101", "1110", "1111")
+DC_NAMES = ("dc_vref_v",) + tuple(f"dc_{node}_{polarity}_v"
+                                  for polarity in "ab" for node in ("vout", "filtered", "tap"))
+FIGURE_NAMES = DC_NAMES + (
+    "swing_top_v", "swing_bottom_v", "slew_rise_v_per_us", "slew_fall_v_per_us",
+    *(f"code_gain_{pattern}" for pattern in CODE_PATTERNS),
+    "chop_kick_ab_v", "chop_kick_ba_v", "chop_low_rail", "chop_high_rail")
+SWING_RANGE_V = (0.0, 1.5)
+RAILS = (-1.0, 0.0, 1.0)
+PACKAGE_SECTIONS = (
+    ("OUTPUT RANGE AND SLEW", ("SWING_TOP_V", "SWING_BOTTOM_V", "SLEW_RISE_V_PER_US", "SLEW_FALL_V_PER_US")),
+    ("GAIN PINS THAT DO NOT COMPLEMENT", tuple(f"CODE_GAIN_{pattern}" for pattern in CODE_PATTERNS)),
+    ("CHOPPER", ("OTA_OFFSET_NOMINAL_V", "OTA_RESIDUAL_NOMINAL_V", "BUFFER_OFFSET_NOMINAL_V",
+                 "BUFFER_RESIDUAL_NOMINAL_V", "CHOP_KICK_AB_V", "CHOP_KICK_BA_V",
+                 "CHOP_LOW_RAIL", "CHOP_HIGH_RAIL")),
+)
+
+GainFit = namedtuple("GainFit", "open_params feedback_params ugf margin residual bw_error peak_error")
 
 
 class FitError(Exception):
@@ -68,6 +102,32 @@ def read_response(path):
     return freq, data[:, 1] + 1j * data[:, 2]
 
 
+def read_figures(path):
+    """Reads the large-signal figures, lines of name = value."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such file")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = re.match(r"\s*(\w+)\s*=\s*(.*?)\s*$", line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise FitError(f"{path}:{number}: {name} is not a number: '{text}'") from None
+        if not math.isfinite(value):
+            raise FitError(f"{path}:{number}: {name} is not finite: '{text}'")
+        if name in figures:
+            raise FitError(f"{path}:{number}: {name} is given twice")
+        figures[name] = value
+    missing = [name for name in FIGURE_NAMES if name not in figures]
+    if missing:
+        raise FitError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
 def cut_band(freq, response, top):
     if freq[-1] < top * (1 - 1e-9):
         raise FitError(f"sweep ends at {freq[-1]:.4g} Hz, short of the fit band to {top:.4g} Hz")
@@ -79,9 +139,17 @@ def cut_band(freq, response, top):
 
 # FITTED FUNCTIONS
 
-def log_open_loop(freq, admo, poles_hz):
-    section = 1j * np.asarray(freq, dtype=float)[:, None] / np.asarray(poles_hz, dtype=float)
-    return np.log(admo) - np.log1p(section).sum(axis=1)
+def log_open_loop(freq, admo, poles_hz, pair=None):
+    """Log of A with real poles and, in the pair form, one complex pair (pair_hz, q)."""
+    freq = np.asarray(freq, dtype=float)
+    section = 1j * freq[:, None] / np.asarray(poles_hz, dtype=float)
+    result = np.log(admo) - np.log1p(section).sum(axis=1)
+    if pair is not None:
+        pair_hz, q = pair
+        ratio = freq / pair_hz
+        # 1 + jx/Q - x^2 stays in the upper half plane, so its principal log never wraps
+        result = result - np.log(1 - ratio**2 + 1j * ratio / q)
+    return result
 
 
 def log_feedback(freq, gain, zero_hz, pole1_hz, pole2_hz):
@@ -90,17 +158,29 @@ def log_feedback(freq, gain, zero_hz, pole1_hz, pole2_hz):
             - np.log1p(1j * freq / pole1_hz) - np.log1p(1j * freq / pole2_hz))
 
 
-def open_loop(freq, admo, poles_hz):
-    return np.exp(log_open_loop(freq, admo, poles_hz))
+def log_one_pole(freq, gain, pole_hz):
+    return np.log(gain) - np.log1p(1j * np.asarray(freq, dtype=float) / pole_hz)
+
+
+def open_loop(freq, admo, poles_hz, pair=None):
+    return np.exp(log_open_loop(freq, admo, poles_hz, pair))
 
 
 def feedback(freq, gain, zero_hz, pole1_hz, pole2_hz):
     return np.exp(log_feedback(freq, gain, zero_hz, pole1_hz, pole2_hz))
 
 
+def input_pole(freq, r_ohm, c_f):
+    return 1 / (1 + 2j * math.pi * np.asarray(freq, dtype=float) * r_ohm * c_f)
+
+
 def closed_loop(freq, open_params, feedback_params):
     forward = open_loop(freq, *open_params)
     return forward / (1 + forward * feedback(freq, *feedback_params))
+
+
+def is_pair(open_params):
+    return len(open_params) > 2 and open_params[2] is not None
 
 
 # FITTING
@@ -115,15 +195,21 @@ def log_error(model_log, data_log):
     return float(np.sqrt(np.mean(np.abs(model_log - data_log) ** 2)))
 
 
-def run_fit(label, freq, response, model_log, start, in_hz):
-    """Fits the logs of the parameters; the ones flagged in in_hz are bounded to the band."""
+def band_bounds(freq, in_hz):
+    """Log bounds of the parameters; the ones flagged in in_hz are held to the band."""
+    low = np.where(in_hz, math.log(freq[0] / BOUND_FACTOR), -np.inf)
+    high = np.where(in_hz, math.log(freq[-1] * BOUND_FACTOR), np.inf)
+    return low, high
+
+
+def run_fit(label, freq, response, model_log, start, bounds):
+    """Fits the logs of the parameters within bounds; returns the values and the RMS log error."""
     if np.any(np.abs(response) == 0):
         raise FitError(f"{label}: response is zero at some frequency")
     if np.any(np.asarray(start) <= 0):
         raise FitError(f"{label}: start values must be positive")
     data_log = unwrapped_log(response)
-    low = np.where(in_hz, math.log(freq[0] / BOUND_FACTOR), -np.inf)
-    high = np.where(in_hz, math.log(freq[-1] * BOUND_FACTOR), np.inf)
+    low, high = bounds
     x0 = np.clip(np.log(start), low + 1e-6, high - 1e-6)
 
     def residual(x):
@@ -134,10 +220,12 @@ def run_fit(label, freq, response, model_log, start, in_hz):
     if not result.success:
         raise FitError(f"{label}: least_squares did not converge ({result.message})")
     values = np.exp(result.x)
-    rms = log_error(model_log(freq, values), data_log)
+    return values, log_error(model_log(freq, values), data_log)
+
+
+def check_residual(label, rms):
     if not math.isfinite(rms) or rms > RESIDUAL_LIMIT:
         raise FitError(f"{label}: RMS complex log error {rms:.3g} above the limit {RESIDUAL_LIMIT}")
-    return values
 
 
 def level_crossing(freq, magnitude, level):
@@ -151,6 +239,15 @@ def level_crossing(freq, magnitude, level):
     return math.exp(x_low + (x_high - x_low) * y_low / (y_low - y_high))
 
 
+# OPEN LOOP
+
+def open_loop_band(freq, response, top):
+    if freq[0] > OPEN_LOOP_BOTTOM_HZ * (1 + 1e-9):
+        raise FitError(f"sweep starts at {freq[0]:.4g} Hz, above {OPEN_LOOP_BOTTOM_HZ:g} Hz, "
+                       "so ADMO and the first pole are not seen")
+    return cut_band(freq, response, top)
+
+
 def open_loop_start(freq, response, poles):
     admo = abs(response[0])
     first = level_crossing(freq, np.abs(response), admo / math.sqrt(2)) or freq[-1]
@@ -162,25 +259,98 @@ def open_loop_start(freq, response, poles):
     return admo, np.concatenate([[first], np.geomspace(second, 3 * freq[-1], poles - 1)])
 
 
-def fit_open_loop(freq, response, poles=4, start=None, top=OPEN_LOOP_TOP_HZ):
-    """Fits ADMO and real poles to A up to top; returns (admo, poles_hz ascending)."""
-    if freq[0] > OPEN_LOOP_BOTTOM_HZ * (1 + 1e-9):
-        raise FitError(f"sweep starts at {freq[0]:.4g} Hz, above {OPEN_LOOP_BOTTOM_HZ:g} Hz, "
-                       "so ADMO and the first pole are not seen")
-    freq, response = cut_band(freq, response, top)
+def real_form(freq, response, poles=4, start=None):
     if start is None:
         start = open_loop_start(freq, response, poles)
     admo, poles_hz = start
     poles_hz = np.sort(np.asarray(poles_hz, dtype=float))
     if len(poles_hz) != poles:
         raise FitError(f"open loop: {len(poles_hz)} start poles for a {poles}-pole fit")
-    values = run_fit(
+    values, rms = run_fit(
         "open loop", freq, response,
         lambda f, v: log_open_loop(f, v[0], v[1:]),
         np.concatenate([[admo], poles_hz]),
-        np.arange(poles + 1) > 0)
-    return float(values[0]), np.sort(values[1:])
+        band_bounds(freq, np.arange(poles + 1) > 0))
+    return (float(values[0]), np.sort(values[1:])), rms
 
+
+def pair_starts(freq, response):
+    """Start values of the pair form, with the pair placed at each pole of a real start."""
+    admo, poles_hz = open_loop_start(freq, response, 4)
+    for index in (1, 2, 3):
+        rest = np.delete(poles_hz, index)
+        for q in PAIR_Q_STARTS:
+            yield admo, rest[:2], (poles_hz[index], q)
+
+
+def pair_form(freq, response):
+    """Fits ADMO, two real poles and a pair; returns the best of the starts and its residual."""
+    low, high = band_bounds(freq, np.array([False, True, True, True, False]))
+    low[4], high[4] = np.log(PAIR_Q_RANGE)
+    best = None
+    for admo, poles_hz, (pair_hz, q) in pair_starts(freq, response):
+        try:
+            values, rms = run_fit(
+                "open loop", freq, response,
+                lambda f, v: log_open_loop(f, v[0], v[1:3], v[3:]),
+                np.array([admo, *sorted(poles_hz), pair_hz, q], dtype=float),
+                (low, high))
+        except FitError:
+            # a start that does not converge is dropped
+            continue
+        if best is None or rms < best[1]:
+            best = values, rms
+    if best is None:
+        raise FitError("open loop: no start of the pair form converged")
+    values, rms = best
+    return (float(values[0]), np.sort(values[1:3]), (float(values[3]), float(values[4]))), rms
+
+
+def fit_open_loop(freq, response, poles=4, start=None, top=OPEN_LOOP_TOP_HZ):
+    """Fits ADMO and real poles to A up to top; returns (admo, poles_hz ascending)."""
+    freq, response = open_loop_band(freq, response, top)
+    params, rms = real_form(freq, response, poles, start)
+    check_residual("open loop", rms)
+    return params
+
+
+def fit_open_loop_pair(freq, response, top=OPEN_LOOP_TOP_HZ):
+    """Fits ADMO, two real poles and a complex pair to A up to top; returns (admo, poles_hz, (pair_hz, q))."""
+    freq, response = open_loop_band(freq, response, top)
+    params, rms = pair_form(freq, response)
+    check_residual("open loop", rms)
+    return params
+
+
+def fit_open_loop_forms(freq, response, top=OPEN_LOOP_TOP_HZ):
+    """Fits both four-pole forms to A; returns the parameters with the lower residual, and that residual."""
+    freq, response = open_loop_band(freq, response, top)
+    fits = []
+    errors = []
+    for form in (real_form, pair_form):
+        try:
+            fits.append(form(freq, response))
+        except FitError as error:
+            errors.append(str(error))
+    if not fits:
+        raise FitError("; ".join(errors))
+
+    # A pair at the upper Q bound is a resonance that the band does not resolve (on the
+    # extracted amplifier, excess phase far above 10 MHz fits as Q 20 at 44 MHz and rings
+    # in the time domain), so that form is dropped. A pair at the lower bound is two
+    # equal real poles, so it is written in the real form.
+    fits = [fit for fit in fits if not (is_pair(fit[0]) and fit[0][2][1] >= PAIR_Q_RANGE[1] * (1 - 1e-6))]
+    if not fits:
+        raise FitError("open loop: the real form did not converge and the pair sits at the upper Q bound")
+    params, rms = min(fits, key=lambda fit: fit[1])
+    if is_pair(params) and params[2][1] <= PAIR_Q_RANGE[0] * (1 + 1e-6):
+        admo, poles_hz, (pair_hz, q) = params
+        params = admo, np.sort([*poles_hz, pair_hz, pair_hz])
+    check_residual("open loop", rms)
+    return params, rms
+
+
+# FEEDBACK
 
 def fit_feedback(freq, response, start=None, top=None):
     """Fits K, one zero and two poles to B up to top; returns (gain, zero_hz, pole1_hz, pole2_hz)."""
@@ -190,19 +360,49 @@ def fit_feedback(freq, response, start=None, top=None):
         start = (abs(response[0]), 2 * freq[-1], freq[-1], 10 * freq[-1])
     gain, zero_hz, pole1_hz, pole2_hz = start
     pole1_hz, pole2_hz = sorted((pole1_hz, pole2_hz))
-    values = run_fit(
+    values, rms = run_fit(
         "feedback", freq, response,
         lambda f, v: log_feedback(f, *v),
         np.array([gain, zero_hz, pole1_hz, pole2_hz], dtype=float),
-        np.array([False, True, True, True]))
+        band_bounds(freq, np.array([False, True, True, True])))
+    check_residual("feedback", rms)
     pole1_hz, pole2_hz = sorted(values[2:])
     return float(values[0]), float(values[1]), float(pole1_hz), float(pole2_hz)
+
+
+# INPUT POLE
+
+def fit_time_constant(label, freq, response, top=INPUT_TOP_HZ):
+    """Fits one real pole to an input response up to top; returns its time constant and the residual."""
+    try:
+        freq, response = cut_band(freq, response, top)
+    except FitError as error:
+        raise FitError(f"{label}: {error}") from None
+    start_hz = level_crossing(freq, np.abs(response), abs(response[0]) / math.sqrt(2)) or freq[-1]
+    values, rms = run_fit(
+        label, freq, response,
+        lambda f, v: log_one_pole(f, *v),
+        np.array([abs(response[0]), start_hz]),
+        band_bounds(freq, np.array([False, True])))
+    check_residual(label, rms)
+    return 1 / (2 * math.pi * values[1]), rms
+
+
+def input_rc(tau_pin, tau_source, source_ohm):
+    """Series resistance and capacitance of the input RC from the two time constants."""
+    if not source_ohm > 0 or not math.isfinite(source_ohm):
+        raise FitError(f"source resistance {source_ohm:g} ohm must be positive")
+    c_f = (tau_source - tau_pin) / source_ohm
+    if not c_f > 0:
+        raise FitError(f"input: time constant from the source {tau_source * 1e9:.4g} ns is not above "
+                       f"the one from the pin {tau_pin * 1e9:.4g} ns, so the capacitance is not positive")
+    return tau_pin / c_f, c_f
 
 
 # LOOP
 
 def loop_phase_deg(freq, open_params, feedback_params):
-    """Phase of A B as the sum of the sections' arctangents, so never wrapped."""
+    """Phase of A B as the sum of the sections' phases, so never wrapped."""
     return np.degrees((log_open_loop(freq, *open_params) + log_feedback(freq, *feedback_params)).imag)
 
 
@@ -232,60 +432,192 @@ def feedback_top(freq, forward, backward):
     return FEEDBACK_SPAN * ugf
 
 
+# CLOSED LOOP
+
+def closed_loop_shape(label, freq, response):
+    """-3 dB bandwidth in Hz and peaking, the largest |H| over |H| at the first point."""
+    magnitude = np.abs(response)
+    bandwidth = level_crossing(freq, magnitude, magnitude[0] / math.sqrt(2))
+    if bandwidth is None:
+        raise FitError(f"{label} closed loop does not fall by 3 dB within the sweep")
+    return bandwidth, float(np.max(magnitude) / magnitude[0])
+
+
+def check_closed_loop(gain, freq, measured, open_params, feedback_params, input_params):
+    """Compares H_pin A / (1 + A B) with the measured VOUT/VIN; returns the errors of bandwidth and peaking."""
+    fitted = input_pole(freq, *input_params) * closed_loop(freq, open_params, feedback_params)
+    fitted_bw, fitted_peak = closed_loop_shape(f"gain {gain}: fitted", freq, fitted)
+    measured_bw, measured_peak = closed_loop_shape(f"gain {gain}: measured", freq, measured)
+    bw_error = fitted_bw / measured_bw - 1
+    peak_error = fitted_peak / measured_peak - 1
+    if abs(bw_error) > CLOSED_LOOP_LIMIT:
+        raise FitError(f"gain {gain}: closed-loop bandwidth {fitted_bw / 1e6:.4g} MHz fitted against "
+                       f"{measured_bw / 1e6:.4g} MHz measured, {100 * bw_error:+.1f} % "
+                       f"(limit {100 * CLOSED_LOOP_LIMIT:g} %)")
+    if abs(peak_error) > CLOSED_LOOP_LIMIT:
+        raise FitError(f"gain {gain}: closed-loop peaking {fitted_peak:.4f} fitted against "
+                       f"{measured_peak:.4f} measured, {100 * peak_error:+.1f} % "
+                       f"(limit {100 * CLOSED_LOOP_LIMIT:g} %)")
+    return 100 * bw_error, 100 * peak_error
+
+
+# LARGE SIGNAL
+
+def chopper_offsets(figures, admo, fb_gain):
+    """OTA and buffer offsets at DC, each as the part that follows the polarity and the residual."""
+    vref = figures["dc_vref_v"]
+    ota = {}
+    buffer = {}
+    for polarity in "ab":
+        out = figures[f"dc_vout_{polarity}_v"] - vref
+        filtered = figures[f"dc_filtered_{polarity}_v"] - vref
+        tap = figures[f"dc_tap_{polarity}_v"] - vref
+        ota[polarity] = out / admo - (filtered - tap)
+        buffer[polarity] = tap / fb_gain - out
+    return {
+        "OTA_OFFSET_NOMINAL_V": (ota["a"] - ota["b"]) / 2,
+        "OTA_RESIDUAL_NOMINAL_V": (ota["a"] + ota["b"]) / 2,
+        "BUFFER_OFFSET_NOMINAL_V": (buffer["a"] - buffer["b"]) / 2,
+        "BUFFER_RESIDUAL_NOMINAL_V": (buffer["a"] + buffer["b"]) / 2,
+    }
+
+
+def check_figures(figures):
+    for name in ("swing_top_v", "swing_bottom_v"):
+        if not SWING_RANGE_V[0] < figures[name] < SWING_RANGE_V[1]:
+            raise FitError(f"{name} = {figures[name]:g} V is outside {SWING_RANGE_V[0]:g} to {SWING_RANGE_V[1]:g} V")
+    for name in ("slew_rise_v_per_us", "slew_fall_v_per_us"):
+        if not figures[name] > 0:
+            raise FitError(f"{name} = {figures[name]:g} is not positive")
+    for pattern in CODE_PATTERNS:
+        if not figures[f"code_gain_{pattern}"] > 0:
+            raise FitError(f"code_gain_{pattern} = {figures[f'code_gain_{pattern}']:g} is not positive")
+    for name in ("chop_low_rail", "chop_high_rail"):
+        if figures[name] not in RAILS:
+            raise FitError(f"{name} = {figures[name]:g} is not -1, 0 or 1")
+
+
+def large_signal(figures, admo, fb_gain):
+    """Package values of the output range, gain pins and chopper, by package name."""
+    check_figures(figures)
+    values = {name.upper(): figures[name] for name in FIGURE_NAMES if name not in DC_NAMES}
+    values.update(chopper_offsets(figures, admo, fb_gain))
+    return values
+
+
 # ONE FOLDER
 
-def fit_gain(folder, gain):
+def fit_gain(folder, gain, input_params):
     freq, forward = read_response(folder / f"open_loop_g{gain}")
     feedback_freq, backward = read_response(folder / f"feedback_g{gain}")
+    closed_freq, measured = read_response(folder / f"closed_loop_g{gain}")
     if len(freq) != len(feedback_freq) or not np.allclose(freq, feedback_freq, rtol=1e-9):
         raise FitError(f"open_loop_g{gain} and feedback_g{gain} are on different frequency grids")
     try:
-        open_params = fit_open_loop(freq, forward)
+        open_params, open_residual = fit_open_loop_forms(freq, forward)
         top = feedback_top(freq, forward, backward)
         feedback_params = fit_feedback(freq, backward, top=top)
         ugf, margin = loop_margin(open_params, feedback_params, band=(freq[0], freq[-1]))
     except FitError as error:
         raise FitError(f"gain {gain}: {error}") from None
+    bw_error, peak_error = check_closed_loop(
+        gain, closed_freq, measured, open_params, feedback_params, input_params)
 
-    open_freq, open_response = cut_band(freq, forward, OPEN_LOOP_TOP_HZ)
     feedback_freq, feedback_response = cut_band(freq, backward, top)
-    residual = max(
-        log_error(log_open_loop(open_freq, *open_params), unwrapped_log(open_response)),
-        log_error(log_feedback(feedback_freq, *feedback_params), unwrapped_log(feedback_response)))
-    return open_params, feedback_params, ugf, margin, residual
+    feedback_residual = log_error(
+        log_feedback(feedback_freq, *feedback_params), unwrapped_log(feedback_response))
+    return GainFit(open_params, feedback_params, ugf, margin,
+                   max(open_residual, feedback_residual), bw_error, peak_error)
 
 
-def include_text(source, label, results):
+def fit_input(folder, source_ohm):
+    """Input R and C from the pin and source responses; returns them and the worse residual."""
+    tau_pin, pin_residual = fit_time_constant("input_pin", *read_response(folder / "input_pin"))
+    tau_source, source_residual = fit_time_constant("input_source", *read_response(folder / "input_source"))
+    return input_rc(tau_pin, tau_source, source_ohm), max(pin_residual, source_residual)
+
+
+# PACKAGE
+
+def gain_values(gain, result):
+    admo, poles_hz = result.open_params[:2]
+    if is_pair(result.open_params):
+        real = [*poles_hz, 0.0, 0.0]
+        pair_hz, q = result.open_params[2]
+    else:
+        real = list(poles_hz)
+        pair_hz, q = 0.0, 0.0
+    return [
+        (f"ADMO_G{gain}", admo),
+        (f"POLE1_G{gain}_HZ", real[0]),
+        (f"POLE2_G{gain}_HZ", real[1]),
+        (f"PAIR_G{gain}", int(is_pair(result.open_params))),
+        (f"POLE3_G{gain}_HZ", real[2]),
+        (f"POLE4_G{gain}_HZ", real[3]),
+        (f"PAIR_G{gain}_HZ", pair_hz),
+        (f"PAIR_Q_G{gain}", q),
+        *zip((f"FB_GAIN_G{gain}", f"FB_ZERO_G{gain}_HZ", f"FB_POLE1_G{gain}_HZ", f"FB_POLE2_G{gain}_HZ"),
+             result.feedback_params),
+    ]
+
+
+def declaration(name, value):
+    if isinstance(value, int):
+        return f"  localparam integer {name} = {value};"
+    return f"  localparam real {name} = {value:.5e};"
+
+
+def package_text(source, label, results, input_params, large):
     title = f"from {source} ({label})" if label else f"from {source}"
-    lines = [f"// Generated by model/fit.py {title}; do not edit."]
-    for gain, (open_params, feedback_params, *_) in results.items():
-        admo, poles_hz = open_params
-        names = [f"ADMO_G{gain}"] + [f"POLE{index}_G{gain}_HZ" for index in range(1, len(poles_hz) + 1)]
-        names += [f"FB_GAIN_G{gain}", f"FB_ZERO_G{gain}_HZ", f"FB_POLE1_G{gain}_HZ", f"FB_POLE2_G{gain}_HZ"]
-        values = [admo, *poles_hz, *feedback_params]
-        lines.append(f"// GAIN {gain}")
-        lines += [f"localparam real {name} = {value:.5e};" for name, value in zip(names, values)]
+    sections = [(f"GAIN {gain}", gain_values(gain, result)) for gain, result in results.items()]
+    sections.append(("INPUT POLE", [("INPUT_R_OHM", input_params[0]), ("INPUT_C_F", input_params[1])]))
+    for heading, names in PACKAGE_SECTIONS:
+        sections.append((heading, [(name, large[name]) for name in names]))
+    lines = [f"// Generated by model/fit.py {title}; do not edit.", "package artpga_fit;"]
+    for heading, values in sections:
+        lines += ["", f"  // {heading}"]
+        lines += [declaration(name, value) for name, value in values]
+    lines.append("endpackage")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fits the pole model of artpga to ngspice AC responses.")
-    parser.add_argument("folder", help="folder with open_loop_gG and feedback_gG from wrdata")
-    parser.add_argument("--svh", required=True, help="SystemVerilog include to write")
-    parser.add_argument("--label", default="", help="text for the include's first line, such as the corner")
+    parser.add_argument("folder", help="folder with the wrdata responses of the model bench")
+    parser.add_argument("--svh", required=True, help="SystemVerilog package to write")
+    parser.add_argument("--label", default="", help="text for the package's first line, such as the corner")
+    parser.add_argument("--figures", required=True, help="large-signal figures, lines of name = value")
+    parser.add_argument("--source-ohm", type=float, default=SOURCE_OHM,
+                        help="series resistance of the bench source in front of VIN")
     args = parser.parse_args(argv)
 
+    folder = Path(args.folder)
     try:
-        results = {gain: fit_gain(Path(args.folder), gain) for gain in GAINS}
+        figures = read_figures(args.figures)
+        input_params, input_residual = fit_input(folder, args.source_ohm)
+        results = {gain: fit_gain(folder, gain, input_params) for gain in GAINS}
+        large = large_signal(figures, results[8].open_params[0], results[8].feedback_params[0])
+        text = package_text(args.folder, args.label, results, input_params, large)
     except FitError as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
+    try:
+        Path(args.svh).write_text(text)
+    except OSError as error:
+        print(f"fit: {args.svh}: {error.strerror}", file=sys.stderr)
+        return 1
 
-    Path(args.svh).write_text(include_text(args.folder, args.label, results))
-    for gain, (*_, ugf, margin, residual) in results.items():
-        print(f"loop_ugf_g{gain}_mhz = {ugf / 1e6:.3f}")
-        print(f"loop_pm_g{gain}_deg = {margin:.1f}")
-    print(f"fit_residual_pct = {100 * max(result[-1] for result in results.values()):.1f}")
+    for gain, result in results.items():
+        print(f"loop_ugf_g{gain}_mhz = {result.ugf / 1e6:.3f}")
+        print(f"loop_pm_g{gain}_deg = {result.margin:.1f}")
+        print(f"fit_form_g{gain} = {int(is_pair(result.open_params))}")
+        print(f"closed_bw_error_g{gain}_pct = {result.bw_error:.2f}")
+        print(f"closed_peak_error_g{gain}_pct = {result.peak_error:.2f}")
+    residual = max([input_residual] + [result.residual for result in results.values()])
+    print(f"fit_residual_pct = {100 * residual:.1f}")
+    print(f"input_pole_mhz = {1 / (2 * math.pi * input_params[0] * input_params[1]) / 1e6:.3f}")
+    print(f"ota_offset_uv = {1e6 * large['OTA_OFFSET_NOMINAL_V']:.1f}")
+    print(f"buffer_offset_uv = {1e6 * large['BUFFER_OFFSET_NOMINAL_V']:.1f}")
     return 0
 
 

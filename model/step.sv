@@ -15,13 +15,16 @@ module step;
   localparam real ROW_NS = 20.0;
   localparam real BAND = 1e-3;
 
+  real  vdd = 3.3, vss = 0.0, iref = 1e-6;
   real  vin = VREF;
   real  vref = VREF;
   real  vout;
   logic g0 = 1'b0, g0b = 1'b1, g1 = 1'b0, g1b = 1'b1;
+  logic chop = 1'b0, chopb = 1'b1;
 
   artpga_model #(.STEP_NS(STEP_NS)) dut (
-    .vin(vin), .vref(vref), .g0(g0), .g0b(g0b), .g1(g1), .g1b(g1b), .vout(vout));
+    .vdd(vdd), .vss(vss), .iref(iref), .vin(vin), .vref(vref), .g0(g0), .g0b(g0b),
+    .g1(g1), .g1b(g1b), .chop(chop), .chopb(chopb), .vout(vout));
 
   string path;
   integer csv, code, gain, count, n, row, last_out;

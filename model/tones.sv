@@ -18,13 +18,16 @@ module tones;
   localparam real HIGH_HZ = 10e6;            // 20 steps a period at 5 ns
   localparam real TWO_PI = 6.283185307179586;
 
+  real  vdd = 3.3, vss = 0.0, iref = 1e-6;
   real  vin = VREF + LEVEL;
   real  vref = VREF;
   real  vout;
   logic g0 = 1'b1, g0b = 1'b0, g1 = 1'b1, g1b = 1'b0;
+  logic chop = 1'b0, chopb = 1'b1;
 
   artpga_model #(.STEP_NS(STEP_NS)) dut (
-    .vin(vin), .vref(vref), .g0(g0), .g0b(g0b), .g1(g1), .g1b(g1b), .vout(vout));
+    .vdd(vdd), .vss(vss), .iref(iref), .vin(vin), .vref(vref), .g0(g0), .g0b(g0b),
+    .g1(g1), .g1b(g1b), .chop(chop), .chopb(chopb), .vout(vout));
 
   real out_low, out_dc, gain_dc, target;
   real low, high, middle, gain_low, gain_high, gain_middle, phase;

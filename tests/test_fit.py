@@ -21,6 +21,13 @@ FOUR_POLE = (2e5, [5.0, 2.5e6, 12e6, 40e6])
 TWO_POLE = (1e4, [100.0, 3e6])
 FEEDBACK = {gain: (1.0 / gain, 1.5e6, 1.2e6, 20e6) for gain in GAINS}
 RISING = (1.0 / 8, 0.8e6, 1.6e6, 30e6)
+PAIR = {"q07": (1.5e5, [5.0, 2.5e6], (8e6, 0.7)), "q15": (1e5, [5.0, 2.5e6], (8e6, 1.5))}
+FAST_LOOP = (8e5, [2.0, 2e6, 20e6, 60e6])
+INPUT = (20e3, 1.6e-12)
+OPEN_CASES = {1: "pair_q15", 2: "four_pole", 4: "four_pole", 8: "pair_q07"}
+OPEN_PARAMS = {"four_pole": FOUR_POLE, "pair_q07": PAIR["q07"], "pair_q15": PAIR["q15"]}
+OTA_OFFSET, OTA_RESIDUAL = 250e-6, -40e-6
+BUFFER_OFFSET, BUFFER_RESIDUAL = -120e-6, 35e-6
 
 
 def case(name):
@@ -178,25 +185,283 @@ def test_closed_loop_of_fitted_functions():
     assert abs(response[0]) == pytest.approx(8 / (1 + 8 / 2e5), rel=1e-4)
 
 
+# PAIR FORM
+
+@pytest.mark.parametrize("name", ["q07", "q15"])
+def test_pair_recovered_and_chosen(name):
+    freq, response = case(f"pair_{name}")
+    (admo, poles, (pair_hz, q)), residual = fit.fit_open_loop_forms(freq, response)
+    expected_admo, expected_poles, (expected_hz, expected_q) = PAIR[name]
+    assert pair_hz == pytest.approx(expected_hz, rel=0.01)
+    assert q == pytest.approx(expected_q, rel=0.01)
+    assert admo == pytest.approx(expected_admo, rel=0.01)
+    assert poles == pytest.approx(expected_poles, rel=0.01)
+    real_residual = fit.real_form(*fit.open_loop_band(freq, response, fit.OPEN_LOOP_TOP_HZ))[1]
+    assert residual < 1e-6 and real_residual > 0.02
+
+
+@pytest.mark.parametrize("name,params", [("four_pole", FOUR_POLE), ("fast_loop", FAST_LOOP)])
+def test_real_poles_keep_the_real_form(name, params):
+    freq, response = case(name)
+    (admo, poles), residual = fit.fit_open_loop_forms(freq, response)
+    assert admo == pytest.approx(params[0], rel=0.01)
+    assert poles == pytest.approx(params[1], rel=0.01)
+    pair_residual = fit.log_error(
+        fit.log_open_loop(freq[freq <= 10e6], *fit.fit_open_loop_pair(freq, response)),
+        fit.unwrapped_log(response[freq <= 10e6]))
+    assert residual < 1e-6 < pair_residual
+
+
+def test_pair_at_lowest_q_is_written_as_real_poles():
+    freq = np.geomspace(0.1, 1e9, 201)
+    response = fit.open_loop(freq, 2e5, [5.0, 2.5e6], (12e6, 0.5))
+    (admo, poles), residual = fit.fit_open_loop_forms(freq, response)
+    assert poles == pytest.approx([5.0, 2.5e6, 12e6, 12e6], rel=0.01)
+    assert residual < 1e-3
+
+
+def test_pair_at_highest_q_is_dropped():
+    # A feedforward zero above the band lifts |A| as a resonance would, and the pair
+    # form fits it slightly better with its Q and frequency pinned at their bounds.
+    freq = np.geomspace(0.1, 1e9, 401)
+    response = fit.open_loop(freq, 3e5, [5.0, 6.7e6, 300e6, 300e6]) * (1 + 1j * freq / 40e6)
+    band = fit.open_loop_band(freq, response, fit.OPEN_LOOP_TOP_HZ)
+    (_, _, (_, q)), pair_residual = fit.pair_form(*band)
+    assert q == pytest.approx(fit.PAIR_Q_RANGE[1], rel=1e-6)
+    params, residual = fit.fit_open_loop_forms(freq, response)
+    assert not fit.is_pair(params)
+    assert pair_residual < residual < fit.RESIDUAL_LIMIT
+
+
+def test_pair_phase_is_continuous():
+    freq = np.geomspace(1e3, 1e9, 4001)
+    params = (1e4, [1e3, 1e8], (3e6, 5.0))
+    flat = (1.0, 1e12, 1e12, 1e12)
+    phase = fit.loop_phase_deg(freq, params, flat)
+    reference = np.degrees(np.unwrap(np.angle(fit.open_loop(freq, *params) * fit.feedback(freq, *flat))))
+    assert phase == pytest.approx(reference, abs=1e-6)
+    assert phase[-1] < -270
+
+
+def test_pair_loop_margin():
+    open_params = (3e4, [1e2, 30e6], (3e6, 1.5))
+    feedback_params = (0.5, 1e12, 1e12, 1e12)
+    ugf, margin = fit.loop_margin(open_params, feedback_params)
+    reference_ugf, reference_margin_deg = reference_margin(open_params, feedback_params)
+    assert ugf == pytest.approx(reference_ugf, rel=1e-3)
+    assert margin == pytest.approx(reference_margin_deg, abs=0.05)
+    assert 30 < margin < 45
+
+
+# INPUT POLE
+
+def input_time_constants(source):
+    tau_pin = fit.fit_time_constant("input_pin", *case("input_pin"))[0]
+    tau_source = fit.fit_time_constant("input_source", *case(source))[0]
+    return tau_pin, tau_source
+
+
+def test_input_rc_recovered():
+    tau_pin, tau_source = input_time_constants("input_source")
+    assert tau_pin == pytest.approx(INPUT[0] * INPUT[1], rel=1e-4)
+    assert tau_source == pytest.approx((10e3 + INPUT[0]) * INPUT[1], rel=1e-4)
+    assert fit.input_rc(tau_pin, tau_source, 10e3) == pytest.approx(INPUT, rel=0.01)
+    assert fit.input_rc(tau_pin, tau_source, 5e3) == pytest.approx((INPUT[0] / 2, INPUT[1] * 2), rel=0.01)
+
+
+def test_input_rc_refuses_source_faster_than_pin():
+    with pytest.raises(fit.FitError, match="not above"):
+        fit.input_rc(*input_time_constants("input_source_fast"), 10e3)
+
+
+def test_input_pole_refuses_short_sweep():
+    with pytest.raises(fit.FitError, match="input_pin: .*short of the fit band"):
+        fit.fit_time_constant("input_pin", *case("short_band"))
+
+
+# CLOSED LOOP
+
+@pytest.mark.parametrize("name,gain", [("four_pole", 1), ("four_pole", 8), ("pair_q15", 1), ("pair_q07", 8)])
+def test_closed_loop_check_passes_consistent_data(name, gain):
+    freq, measured = case(f"closed_{name}_g{gain}")
+    errors = fit.check_closed_loop(gain, freq, measured, OPEN_PARAMS[name], FEEDBACK[gain], INPUT)
+    assert errors == pytest.approx((0, 0), abs=1e-6)
+
+
+def test_closed_loop_shape():
+    freq, measured = case("closed_four_pole_g1")
+    bandwidth, peaking = fit.closed_loop_shape("four_pole", freq, measured)
+    dense = np.geomspace(1e5, 1e7, 200001)
+    magnitude = np.abs(fit.input_pole(dense, *INPUT) * fit.closed_loop(dense, FOUR_POLE, FEEDBACK[1]))
+    dc = abs(measured[0])
+    assert bandwidth == pytest.approx(dense[np.nonzero(magnitude < dc / math.sqrt(2))[0][0]], rel=0.003)
+    assert peaking == pytest.approx(magnitude.max() / dc, rel=0.003)
+    assert peaking > 1.05
+    assert fit.closed_loop_shape("four_pole", freq, case("closed_four_pole_g8")[1])[1] == pytest.approx(1, abs=1e-9)
+
+
+def test_closed_loop_check_refuses_narrow_bandwidth():
+    freq, measured = case("closed_narrow_g8")
+    with pytest.raises(fit.FitError, match=r"gain 8: closed-loop bandwidth .* \+5\.0 %"):
+        fit.check_closed_loop(8, freq, measured, FOUR_POLE, FEEDBACK[8], INPUT)
+
+
+def test_closed_loop_check_refuses_fit_that_passes_the_residual_limit():
+    # A pair of Q 1.5 at 18 MHz in place of the poles at 2, 20 and 60 MHz, the rest fitted.
+    distorting = (8e5, [2.008, 1.715e6], (18e6, 1.5))
+    freq, response = fit.cut_band(*case("fast_loop"), fit.OPEN_LOOP_TOP_HZ)
+    residual = fit.log_error(fit.log_open_loop(freq, *distorting), fit.unwrapped_log(response))
+    assert 0.03 < residual < fit.RESIDUAL_LIMIT
+
+    freq, measured = case("closed_fast_loop_g1")
+    with pytest.raises(fit.FitError, match=r"gain 1: closed-loop bandwidth 2\.096 MHz fitted against 2\.184 MHz"):
+        fit.check_closed_loop(1, freq, measured, distorting, FEEDBACK[1], INPUT)
+    assert fit.check_closed_loop(1, freq, measured, FAST_LOOP, FEEDBACK[1], INPUT) == pytest.approx((0, 0), abs=1e-6)
+
+
+def test_closed_loop_check_refuses_wrong_peaking():
+    # The bandwidth of this fit is 1.0 % above the measured one, the peaking 6.2 %.
+    freq, measured = case("closed_four_pole_g1")
+    with pytest.raises(fit.FitError, match=r"gain 1: closed-loop peaking 1\.1804 fitted against 1\.1116 measured"):
+        fit.check_closed_loop(1, freq, measured, (2e5, [5.0, 2.2e6], (10e6, 0.7)), FEEDBACK[1], INPUT)
+
+
+def test_closed_loop_check_includes_input_pole():
+    freq, measured = case("closed_four_pole_g2")
+    with pytest.raises(fit.FitError, match="gain 2: closed-loop bandwidth"):
+        fit.check_closed_loop(2, freq, measured, FOUR_POLE, FEEDBACK[2], (2 * INPUT[0], INPUT[1]))
+
+
+# FIGURES
+
+def figures_case(name):
+    return fit.read_figures(CASES / f"fit_{name}.txt")
+
+
+def test_offsets_known_answer():
+    values = fit.large_signal(figures_case("figures"), PAIR["q07"][0], FEEDBACK[8][0])
+    assert values["OTA_OFFSET_NOMINAL_V"] == pytest.approx(OTA_OFFSET, rel=1e-6)
+    assert values["OTA_RESIDUAL_NOMINAL_V"] == pytest.approx(OTA_RESIDUAL, rel=1e-6)
+    assert values["BUFFER_OFFSET_NOMINAL_V"] == pytest.approx(BUFFER_OFFSET, rel=1e-6)
+    assert values["BUFFER_RESIDUAL_NOMINAL_V"] == pytest.approx(BUFFER_RESIDUAL, rel=1e-6)
+
+
+def test_offsets_follow_admo():
+    # OUT / ADMO is 4.7 uV here, so half the ADMO moves the residual by about 12 %.
+    values = fit.large_signal(figures_case("figures"), PAIR["q07"][0] / 2, FEEDBACK[8][0])
+    assert abs(values["OTA_RESIDUAL_NOMINAL_V"] / OTA_RESIDUAL - 1) > 0.05
+
+
+def test_figures_passed_through():
+    figures = figures_case("figures")
+    values = fit.large_signal(figures, PAIR["q07"][0], FEEDBACK[8][0])
+    for pattern in fit.CODE_PATTERNS:
+        assert values[f"CODE_GAIN_{pattern}"] == 1 + int(pattern, 2) / 8
+    assert (values["SWING_TOP_V"], values["SWING_BOTTOM_V"]) == (0.21, 0.17)
+    assert (values["SLEW_RISE_V_PER_US"], values["SLEW_FALL_V_PER_US"]) == (3.4, 2.9)
+    assert (values["CHOP_KICK_AB_V"], values["CHOP_KICK_BA_V"]) == (0.012, -0.007)
+    assert (values["CHOP_LOW_RAIL"], values["CHOP_HIGH_RAIL"]) == (1, -1)
+    names = [name for _, group in fit.PACKAGE_SECTIONS for name in group]
+    assert sorted(values) == sorted(names)
+
+
+@pytest.mark.parametrize("name,message", [
+    ("figures_missing", r"fit_figures_missing\.txt: no chop_kick_ba_v$"),
+    ("figures_garbled", r"fit_figures_garbled\.txt:12: slew_fall_v_per_us is not a number"),
+    ("figures_not_finite", r"fit_figures_not_finite\.txt:8: dc_tap_b_v is not finite"),
+    ("figures_absent", "no such file"),
+])
+def test_figures_refuse_broken_file(name, message):
+    with pytest.raises(fit.FitError, match=message):
+        figures_case(name)
+
+
+def test_figures_refuse_name_given_twice(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text((CASES / "fit_figures.txt").read_text() + "swing_top_v = 0.3\n")
+    with pytest.raises(fit.FitError, match="figures.txt:29: swing_top_v is given twice"):
+        fit.read_figures(path)
+
+
+@pytest.mark.parametrize("name,value,message", [
+    ("slew_rise_v_per_us", -3.4, "not positive"),
+    ("slew_fall_v_per_us", 0.0, "not positive"),
+    ("swing_top_v", 1.6, "outside"),
+    ("swing_bottom_v", -0.01, "outside"),
+    ("code_gain_1011", 0.0, "not positive"),
+    ("chop_low_rail", 0.5, "not -1, 0 or 1"),
+    ("chop_high_rail", 2.0, "not -1, 0 or 1"),
+])
+def test_figures_refuse_implausible_value(name, value, message):
+    figures = figures_case("figures")
+    figures[name] = value
+    with pytest.raises(fit.FitError, match=f"{name} .*{message}"):
+        fit.large_signal(figures, PAIR["q07"][0], FEEDBACK[8][0])
+
+
 # COMMAND LINE
 
-FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")
-PARAMETER = re.compile(r"^localparam real (\w+) = (-?\d\.\d{5}e[+-]\d{2});$")
+FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
+DECLARATION = re.compile(r"^  localparam (real|integer) (\w+) = (-?\d\.\d{5}e[+-]\d{2}|\d+);$")
 
 
-def folder_of(tmp_path, open_cases):
+def folder_of(tmp_path, open_cases, closed_cases=None):
     folder = tmp_path / "synthetic"
     folder.mkdir()
+    closed_cases = {**OPEN_CASES, **open_cases, **(closed_cases or {})}
     for gain in GAINS:
-        shutil.copy(CASES / f"fit_{open_cases.get(gain, 'four_pole')}.txt", folder / f"open_loop_g{gain}")
+        shutil.copy(CASES / f"fit_{open_cases.get(gain, OPEN_CASES[gain])}.txt", folder / f"open_loop_g{gain}")
         shutil.copy(CASES / f"fit_feedback_g{gain}.txt", folder / f"feedback_g{gain}")
+        shutil.copy(CASES / f"fit_closed_{closed_cases[gain]}_g{gain}.txt", folder / f"closed_loop_g{gain}")
+    shutil.copy(CASES / "fit_input_pin.txt", folder / "input_pin")
+    shutil.copy(CASES / "fit_input_source.txt", folder / "input_source")
     return folder
 
 
-def run_fit(folder, svh):
+def arguments(folder, svh, figures="figures", *extra):
+    return [str(folder), "--svh", str(svh), "--figures", str(CASES / f"fit_{figures}.txt"), *extra]
+
+
+def run_fit(folder, svh, figures="figures"):
     return subprocess.run(
-        [sys.executable, str(ROOT / "model" / "fit.py"), str(folder), "--svh", str(svh), "--label", "synthetic"],
-        capture_output=True, text=True, timeout=60)
+        [sys.executable, str(ROOT / "model" / "fit.py"), *arguments(folder, svh, figures), "--label", "synthetic"],
+        capture_output=True, text=True, timeout=120)
+
+
+def read_package(svh):
+    """Declarations of the package by name, each as (type, value), and the section headings."""
+    lines = svh.read_text().splitlines()
+    assert lines[1] == "package artpga_fit;"
+    assert lines[-1] == "endpackage"
+    declarations = {}
+    headings = []
+    for line in lines[2:-1]:
+        if line.startswith("  // "):
+            headings.append(line[5:])
+            continue
+        if not line:
+            continue
+        match = DECLARATION.match(line)
+        assert match, line
+        kind, name, value = match.groups()
+        assert name not in declarations
+        declarations[name] = (kind, float(value) if kind == "real" else int(value))
+    return lines[0], headings, declarations
+
+
+def package_names():
+    names = []
+    for gain in GAINS:
+        names += [f"ADMO_G{gain}", f"POLE1_G{gain}_HZ", f"POLE2_G{gain}_HZ", f"PAIR_G{gain}",
+                  f"POLE3_G{gain}_HZ", f"POLE4_G{gain}_HZ", f"PAIR_G{gain}_HZ", f"PAIR_Q_G{gain}",
+                  f"FB_GAIN_G{gain}", f"FB_ZERO_G{gain}_HZ", f"FB_POLE1_G{gain}_HZ", f"FB_POLE2_G{gain}_HZ"]
+    names += ["INPUT_R_OHM", "INPUT_C_F"]
+    names += ["SWING_TOP_V", "SWING_BOTTOM_V", "SLEW_RISE_V_PER_US", "SLEW_FALL_V_PER_US"]
+    names += [f"CODE_GAIN_{pattern}" for pattern in (
+        "0000", "0001", "0010", "0011", "0100", "0111", "1000", "1011", "1100", "1101", "1110", "1111")]
+    names += ["OTA_OFFSET_NOMINAL_V", "OTA_RESIDUAL_NOMINAL_V", "BUFFER_OFFSET_NOMINAL_V",
+              "BUFFER_RESIDUAL_NOMINAL_V", "CHOP_KICK_AB_V", "CHOP_KICK_BA_V", "CHOP_LOW_RAIL", "CHOP_HIGH_RAIL"]
+    return names
 
 
 def test_command_line(tmp_path):
@@ -204,42 +469,77 @@ def test_command_line(tmp_path):
     svh = tmp_path / "fit.svh"
     result = run_fit(folder, svh)
     assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
 
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
         assert match, line
         figures[match.group(1)] = float(match.group(2))
-    names = [f"loop_{kind}_g{gain}_{unit}" for gain in GAINS for kind, unit in (("ugf", "mhz"), ("pm", "deg"))]
-    assert list(figures) == names + ["fit_residual_pct"]
+    names = []
     for gain in GAINS:
-        ugf, margin = fit.loop_margin(FOUR_POLE, FEEDBACK[gain])
+        names += [f"loop_ugf_g{gain}_mhz", f"loop_pm_g{gain}_deg", f"fit_form_g{gain}",
+                  f"closed_bw_error_g{gain}_pct", f"closed_peak_error_g{gain}_pct"]
+    assert list(figures) == names + ["fit_residual_pct", "input_pole_mhz", "ota_offset_uv", "buffer_offset_uv"]
+    for gain in GAINS:
+        ugf, margin = fit.loop_margin(OPEN_PARAMS[OPEN_CASES[gain]], FEEDBACK[gain])
         assert figures[f"loop_ugf_g{gain}_mhz"] == pytest.approx(ugf / 1e6, abs=0.002)
         assert figures[f"loop_pm_g{gain}_deg"] == pytest.approx(margin, abs=0.1)
+        assert figures[f"fit_form_g{gain}"] == (1 if OPEN_CASES[gain].startswith("pair") else 0)
+        assert figures[f"closed_bw_error_g{gain}_pct"] == 0.0
+        assert figures[f"closed_peak_error_g{gain}_pct"] == 0.0
     assert figures["fit_residual_pct"] == 0.0
+    assert figures["input_pole_mhz"] == pytest.approx(1 / (2 * math.pi * INPUT[0] * INPUT[1]) / 1e6, abs=0.001)
+    assert figures["ota_offset_uv"] == 250.0
+    assert figures["buffer_offset_uv"] == -120.0
 
-    lines = svh.read_text().splitlines()
-    assert lines[0] == f"// Generated by model/fit.py from {folder} (synthetic); do not edit."
-    values = {}
-    for gain, start in zip(GAINS, range(1, len(lines), 10)):
-        assert lines[start] == f"// GAIN {gain}"
-        group = [PARAMETER.match(line) for line in lines[start + 1:start + 10]]
-        assert all(group), lines[start + 1:start + 10]
-        expected = [f"ADMO_G{gain}"] + [f"POLE{index}_G{gain}_HZ" for index in range(1, 5)] + [
-            f"FB_GAIN_G{gain}", f"FB_ZERO_G{gain}_HZ", f"FB_POLE1_G{gain}_HZ", f"FB_POLE2_G{gain}_HZ"]
-        assert [match.group(1) for match in group] == expected
-        values.update((match.group(1), float(match.group(2))) for match in group)
-    assert len(lines) == 41
-    assert values["ADMO_G1"] == pytest.approx(2e5, rel=0.01)
-    assert [values[f"POLE{index}_G8_HZ"] for index in range(1, 5)] == pytest.approx(FOUR_POLE[1], rel=0.01)
+    title, headings, values = read_package(svh)
+    assert title == f"// Generated by model/fit.py from {folder} (synthetic); do not edit."
+    assert headings == [f"GAIN {gain}" for gain in GAINS] + [
+        "INPUT POLE", "OUTPUT RANGE AND SLEW", "GAIN PINS THAT DO NOT COMPLEMENT", "CHOPPER"]
+    assert list(values) == package_names()
+    integers = {name for name, (kind, _) in values.items() if kind == "integer"}
+    assert integers == {f"PAIR_G{gain}" for gain in GAINS}
+
+    values = {name: value for name, (_, value) in values.items()}
+    for gain in GAINS:
+        pair = values[f"PAIR_G{gain}"]
+        assert pair == figures[f"fit_form_g{gain}"]
+        real_poles = [values[f"POLE{index}_G{gain}_HZ"] for index in (3, 4)]
+        pair_values = [values[f"PAIR_G{gain}_HZ"], values[f"PAIR_Q_G{gain}"]]
+        assert all(value > 0 for value in (pair_values if pair else real_poles))
+        assert all(value == 0 for value in (real_poles if pair else pair_values))
+    assert values["ADMO_G2"] == pytest.approx(2e5, rel=0.01)
+    assert [values[f"POLE{index}_G4_HZ"] for index in range(1, 5)] == pytest.approx(FOUR_POLE[1], rel=0.01)
+    assert values["ADMO_G8"] == pytest.approx(PAIR["q07"][0], rel=0.01)
+    assert [values["POLE1_G8_HZ"], values["POLE2_G8_HZ"]] == pytest.approx(PAIR["q07"][1], rel=0.01)
+    assert [values["PAIR_G8_HZ"], values["PAIR_Q_G8"]] == pytest.approx(PAIR["q07"][2], rel=0.01)
+    assert values["PAIR_Q_G1"] == pytest.approx(1.5, rel=0.01)
     assert values["FB_GAIN_G8"] == pytest.approx(0.125, rel=1e-4)
+    assert values["INPUT_R_OHM"] == pytest.approx(INPUT[0], rel=0.01)
+    assert values["INPUT_C_F"] == pytest.approx(INPUT[1], rel=0.01)
+    assert values["OTA_OFFSET_NOMINAL_V"] == pytest.approx(OTA_OFFSET, rel=1e-4)
+    assert values["OTA_RESIDUAL_NOMINAL_V"] == pytest.approx(OTA_RESIDUAL, rel=1e-4)
+    assert values["BUFFER_OFFSET_NOMINAL_V"] == pytest.approx(BUFFER_OFFSET, rel=1e-4)
+    assert values["BUFFER_RESIDUAL_NOMINAL_V"] == pytest.approx(BUFFER_RESIDUAL, rel=1e-4)
+    assert values["CODE_GAIN_0111"] == 1.875
+    assert (values["CHOP_LOW_RAIL"], values["CHOP_HIGH_RAIL"]) == (1, -1)
+
+
+def test_command_line_source_resistance(tmp_path):
+    folder = folder_of(tmp_path, {})
+    svh = tmp_path / "fit.svh"
+    assert fit.main(arguments(folder, svh, "figures", "--source-ohm", "5e3")) == 0
+    values = {name: value for name, (_, value) in read_package(svh)[2].items()}
+    assert values["INPUT_R_OHM"] == pytest.approx(INPUT[0] / 2, rel=0.01)
+    assert values["INPUT_C_F"] == pytest.approx(INPUT[1] * 2, rel=0.01)
 
 
 @pytest.mark.parametrize("worst", [1, 8])
 def test_command_line_reports_worst_residual(tmp_path, capsys, worst):
     best = 9 - worst
     folder = folder_of(tmp_path, {worst: "ripple_large", best: "ripple_small"})
-    assert fit.main([str(folder), "--svh", str(tmp_path / "fit.svh")]) == 0
+    assert fit.main(arguments(folder, tmp_path / "fit.svh")) == 0
     figures = dict(FIGURE.match(line).groups() for line in capsys.readouterr().out.splitlines())
 
     freq, response = fit.cut_band(*case("ripple_large"), fit.OPEN_LOOP_TOP_HZ)
@@ -261,10 +561,50 @@ def test_command_line_fails_on_missing_file(tmp_path):
 
 
 def test_command_line_fails_on_truncated_file(tmp_path, capsys):
-    folder = folder_of(tmp_path, {2: "truncated_line"})
+    folder = folder_of(tmp_path, {2: "truncated_line"}, {2: "four_pole"})
     svh = tmp_path / "fit.svh"
-    assert fit.main([str(folder), "--svh", str(svh)]) == 1
+    assert fit.main(arguments(folder, svh)) == 1
     output = capsys.readouterr()
     assert output.err.startswith("fit: ") and "open_loop_g2" in output.err
+    assert output.out == ""
+    assert not svh.exists()
+
+
+@pytest.mark.parametrize("change,message", [
+    ("closed_narrow_g8", "gain 8: closed-loop bandwidth"),
+    ("input_source_fast", "input: time constant from the source"),
+    ("no_input_pin", "input_pin: no such file"),
+    ("no_closed_loop", "closed_loop_g4: no such file"),
+])
+def test_command_line_refuses(tmp_path, change, message):
+    folder = folder_of(tmp_path, {})
+    if change == "closed_narrow_g8":
+        shutil.copy(CASES / "fit_closed_narrow_g8.txt", folder / "closed_loop_g8")
+    elif change == "input_source_fast":
+        shutil.copy(CASES / "fit_input_source_fast.txt", folder / "input_source")
+    elif change == "no_input_pin":
+        (folder / "input_pin").unlink()
+    else:
+        (folder / "closed_loop_g4").unlink()
+    svh = tmp_path / "fit.svh"
+    result = run_fit(folder, svh)
+    assert result.returncode == 1
+    assert result.stderr.startswith("fit: ") and message in result.stderr
+    assert len(result.stderr.splitlines()) == 1
+    assert result.stdout == ""
+    assert not svh.exists()
+
+
+@pytest.mark.parametrize("figures,message", [
+    ("figures_missing", "no chop_kick_ba_v"),
+    ("figures_garbled", "slew_fall_v_per_us is not a number"),
+    ("figures_not_finite", "dc_tap_b_v is not finite"),
+])
+def test_command_line_refuses_broken_figures(tmp_path, capsys, figures, message):
+    folder = folder_of(tmp_path, {})
+    svh = tmp_path / "fit.svh"
+    assert fit.main(arguments(folder, svh, figures)) == 1
+    output = capsys.readouterr()
+    assert output.err.startswith("fit: ") and message in output.err
     assert output.out == ""
     assert not svh.exists()

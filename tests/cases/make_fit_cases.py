@@ -12,17 +12,75 @@ TWO_POLE = (1e4, (100.0, 3e6))
 FEEDBACK = {gain: (1.0 / gain, 1.5e6, 1.2e6, 20e6) for gain in (1, 2, 4, 8)}
 RISING = (1.0 / 8, 0.8e6, 1.6e6, 30e6)  # zero below the first pole: the ratio rises 2 times
 RIPPLE = {"small": 0.01, "large": 0.03}
+PAIR = {"q07": (1.5e5, (5.0, 2.5e6), (8e6, 0.7)), "q15": (1e5, (5.0, 2.5e6), (8e6, 1.5))}
+FAST_LOOP = (8e5, (2.0, 2e6, 20e6, 60e6))
+INPUT_R_OHM = 20e3
+INPUT_C_F = 1.6e-12
+SOURCE_OHM = 10e3
+
+# CLOSED LOOPS
+# VOUT/VIN of each open loop with the feedback of the gains it is used at
+CLOSED = {"four_pole": (1, 2, 4, 8), "pair_q07": (8,), "pair_q15": (1,),
+          "ripple_small": (1, 8), "ripple_large": (1, 8), "fast_loop": (1,)}
+NARROW = 1.05  # the measured bandwidth lies this factor below the fitted one
+
+# LARGE-SIGNAL FIGURES
+# DC at gain 8 with the ADMO of pair_q07, made from these offsets in polarity A and B
+DC_VREF_V = 1.3
+DC_OUT_V = {"a": 0.7002, "b": 0.6991}
+OTA_OFFSET_V, OTA_RESIDUAL_V = 250e-6, -40e-6
+BUFFER_OFFSET_V, BUFFER_RESIDUAL_V = -120e-6, 35e-6
+CODE_PATTERNS = ("0000", "0001", "0010", "0011", "0100", "0111",
+                 "1000", "1011", "1100", "1101", "1110", "1111")
 
 
-def open_loop(freq, admo, poles):
+def open_loop(freq, admo, poles, pair=None):
     response = np.full(len(freq), admo, dtype=complex)
     for pole in poles:
         response /= 1 + 1j * freq / pole
+    if pair is not None:
+        pair_hz, q = pair
+        response /= 1 + 1j * freq / (q * pair_hz) - (freq / pair_hz) ** 2
     return response
 
 
 def feedback(freq, gain, zero, pole1, pole2):
     return gain * (1 + 1j * freq / zero) / ((1 + 1j * freq / pole1) * (1 + 1j * freq / pole2))
+
+
+def one_pole(freq, tau):
+    return 1 / (1 + 2j * np.pi * freq * tau)
+
+
+def rippled(freq, amplitude):
+    """A slow complex ripple on the log of A, which leaves a residual of about its amplitude."""
+    return open_loop(freq, *FOUR_POLE) * np.exp(amplitude * (1 + 1j) * np.sin(2 * np.pi * np.log10(freq) / 0.7))
+
+
+def closed_loop(freq, forward, gain):
+    backward = feedback(freq, *FEEDBACK[gain])
+    return one_pole(freq, INPUT_R_OHM * INPUT_C_F) * forward / (1 + forward * backward)
+
+
+def figures():
+    admo, fb_gain = PAIR["q07"][0], FEEDBACK[8][0]
+    values = {"dc_vref_v": DC_VREF_V}
+    for polarity, sign in (("a", 1), ("b", -1)):
+        out = DC_OUT_V[polarity]
+        tap = fb_gain * (out + sign * BUFFER_OFFSET_V + BUFFER_RESIDUAL_V)
+        filtered = tap + out / admo - (sign * OTA_OFFSET_V + OTA_RESIDUAL_V)
+        values[f"dc_vout_{polarity}_v"] = DC_VREF_V + out
+        values[f"dc_filtered_{polarity}_v"] = DC_VREF_V + filtered
+        values[f"dc_tap_{polarity}_v"] = DC_VREF_V + tap
+    values.update(swing_top_v=0.21, swing_bottom_v=0.17, slew_rise_v_per_us=3.4, slew_fall_v_per_us=2.9)
+    values.update((f"code_gain_{pattern}", 1 + int(pattern, 2) / 8) for pattern in CODE_PATTERNS)
+    values.update(chop_kick_ab_v=0.012, chop_kick_ba_v=-0.007, chop_low_rail=1, chop_high_rail=-1)
+    return [f"{name} = {value:.12g}" for name, value in values.items()]
+
+
+def replaced(body, line):
+    name = line.split(" = ")[0]
+    return [line if old.split(" = ")[0] == name else old for old in body]
 
 
 def lines(freq, response):
@@ -42,10 +100,37 @@ def main():
     write("fit_feedback_rising.txt", lines(FREQUENCY, feedback(FREQUENCY, *RISING)))
 
     # RIPPLED OPEN LOOPS
-    # A slow complex ripple on the log of A leaves a residual of about its amplitude.
     for name, amplitude in RIPPLE.items():
-        ripple = np.exp(amplitude * (1 + 1j) * np.sin(2 * np.pi * np.log10(FREQUENCY) / 0.7))
-        write(f"fit_ripple_{name}.txt", lines(FREQUENCY, open_loop(FREQUENCY, *FOUR_POLE) * ripple))
+        write(f"fit_ripple_{name}.txt", lines(FREQUENCY, rippled(FREQUENCY, amplitude)))
+
+    # PAIR FORM
+    for name, params in PAIR.items():
+        write(f"fit_pair_{name}.txt", lines(FREQUENCY, open_loop(FREQUENCY, *params)))
+    write("fit_fast_loop.txt", lines(FREQUENCY, open_loop(FREQUENCY, *FAST_LOOP)))
+
+    # CLOSED LOOPS
+    forwards = {"four_pole": open_loop(FREQUENCY, *FOUR_POLE), "fast_loop": open_loop(FREQUENCY, *FAST_LOOP)}
+    forwards.update((f"pair_{name}", open_loop(FREQUENCY, *params)) for name, params in PAIR.items())
+    forwards.update((f"ripple_{name}", rippled(FREQUENCY, amplitude)) for name, amplitude in RIPPLE.items())
+    for name, gains in CLOSED.items():
+        for gain in gains:
+            write(f"fit_closed_{name}_g{gain}.txt", lines(FREQUENCY, closed_loop(FREQUENCY, forwards[name], gain)))
+    narrow = closed_loop(NARROW * FREQUENCY, open_loop(NARROW * FREQUENCY, *FOUR_POLE), 8)
+    write("fit_closed_narrow_g8.txt", lines(FREQUENCY, narrow))
+
+    # INPUT POLE
+    tau_pin = INPUT_R_OHM * INPUT_C_F
+    tau_source = (SOURCE_OHM + INPUT_R_OHM) * INPUT_C_F
+    write("fit_input_pin.txt", lines(FREQUENCY, one_pole(FREQUENCY, tau_pin)))
+    write("fit_input_source.txt", lines(FREQUENCY, one_pole(FREQUENCY, tau_source)))
+    write("fit_input_source_fast.txt", lines(FREQUENCY, one_pole(FREQUENCY, 0.8 * tau_pin)))
+
+    # FIGURES
+    good = figures()
+    write("fit_figures.txt", good)
+    write("fit_figures_missing.txt", [line for line in good if not line.startswith("chop_kick_ba_v =")])
+    write("fit_figures_garbled.txt", replaced(good, "slew_fall_v_per_us = 2.9O"))
+    write("fit_figures_not_finite.txt", replaced(good, "dc_tap_b_v = nan"))
 
     # BROKEN FILES
     index_1mhz = int(np.searchsorted(FREQUENCY, 1e6))

@@ -51,6 +51,18 @@ module artpga_model import artpga_fit::*; #(
   real pair_re, pair_im, pair_free_re, pair_free_im;
   real input_level, forward_free, back_free, error, first, linear, level;
 
+  // LADDER NODES
+  // Deviation of t4, t2 and t1 from their share of FB, about VREF. A pattern that
+  // does not complement shorts nodes through the tree, and each node then recovers
+  // through the ladder with its own time constant.
+  real node_t4 = 0.0, node_t2 = 0.0, node_t1 = 0.0;
+  real tap_node;                             // deviation of the tap's node
+  real pull;                                 // share of a short's difference taken in one step
+  real keep_t4, keep_t2, keep_t1;
+  integer tap_code = 0;
+  bit  shorted = 1'b0;
+  real fb_level, target, step_rate;
+
   // SUPPLY, CHOPPER AND WARNINGS
   bit  pins_moved = 1'b1, chop_moved = 1'b1, supply_moved = 1'b1;
   bit  supplied = 1'b0;
@@ -224,10 +236,12 @@ module artpga_model import artpga_fit::*; #(
     gain_known = 1'b0;
     if (^pattern === 1'bx)
       return;
-    if (pattern[3] != pattern[2] && pattern[1] != pattern[0]) begin
+    shorted = !(pattern[3] != pattern[2] && pattern[1] != pattern[0]);
+    if (!shorted) begin
       code = {pattern[3], pattern[1]};
       select_set(code);
       gain = 1 << code;
+      tap_code = code;
     end else begin
       gain = code_gain(pattern);
       $display("artpga_model: warning: G1 G1B G0 G0B = %b %b %b %b do not complement, closed-loop gain %g at %0t",
@@ -254,6 +268,44 @@ module artpga_model import artpga_fit::*; #(
     else if (pattern === 2'b11)
       rail = CHOP_HIGH_RAIL;
     chop_known = (pattern[1] ^ pattern[0]) === 1'b1 || rail != 0.0;
+  endtask
+
+  // SHORTS THROUGH THE TREE
+  // With G0 equal to G0B the first level joins top with t4 and t2 with t1; with G1
+  // equal to G1B the second level joins the nodes that the first level selects. A
+  // group pulls its nodes toward FB where it holds the top, else toward their mean.
+  task automatic short_nodes(input logic [3:0] pattern, input real fb);
+    real volts [0:3];                        // top, t4, t2, t1
+    bit  member [0:3];
+    bit  first_a [0:3];
+    bit  first_b [0:3];
+    real sum;
+    integer count;
+    volts[0] = fb;
+    volts[1] = fb / 2.0 + node_t4;
+    volts[2] = fb / 4.0 + node_t2;
+    volts[3] = fb / 8.0 + node_t1;
+    for (int n = 0; n < 4; n++) begin
+      first_a[n] = pattern[1] == pattern[0] ? n < 2 : pattern[1] ? n == 1 : n == 0;
+      first_b[n] = pattern[1] == pattern[0] ? n >= 2 : pattern[1] ? n == 3 : n == 2;
+    end
+    for (int group = 0; group < 2; group++) begin
+      count = 0;
+      sum = 0.0;
+      for (int n = 0; n < 4; n++) begin
+        member[n] = pattern[3] == pattern[2] ? first_a[n] || first_b[n] : group == 0 ? first_a[n] : first_b[n];
+        if (member[n]) begin
+          count++;
+          sum += volts[n];
+        end
+      end
+      if (count > 1 && !(pattern[3] == pattern[2] && group == 1)) begin
+        target = member[0] ? volts[0] : sum / count;
+        if (member[1]) node_t4 += (target - volts[1]) * pull;
+        if (member[2]) node_t2 += (target - volts[2]) * pull;
+        if (member[3]) node_t1 += (target - volts[3]) * pull;
+      end
+    end
   endtask
 
   // SUPPLY AND BIAS
@@ -293,6 +345,10 @@ module artpga_model import artpga_fit::*; #(
     pair_re = 0.0;
     pair_im = 0.0;
     select_set(0);
+    keep_t4 = $exp(-STEP_NS * 1e-9 / LADDER_TAU_T4_S);
+    keep_t2 = $exp(-STEP_NS * 1e-9 / LADDER_TAU_T2_S);
+    keep_t1 = $exp(-STEP_NS * 1e-9 / LADDER_TAU_T1_S);
+    pull = 1.0 - $exp(-STEP_NS * 1e-9 / SHORT_TAU_S);
     if (SOURCE_OHM + INPUT_R_OHM > 0.0 && INPUT_C_F > 0.0) begin
       decay[6] = decay_of(1.0 / (TWO_PI * (SOURCE_OHM + INPUT_R_OHM) * INPUT_C_F));
       keep[6] = keep_of(1.0 / (TWO_PI * (SOURCE_OHM + INPUT_R_OHM) * INPUT_C_F));
@@ -368,8 +424,10 @@ module artpga_model import artpga_fit::*; #(
       out[6] = free[6] + share[6] * in[6];
 
       // LOOP FOR THIS STEP
+      // The tap follows its ladder node's deviation, which the loop sees as a step of INN.
+      tap_node = shorted ? 0.0 : tap_code == 1 ? node_t4 : tap_code == 2 ? node_t2 : tap_code == 3 ? node_t1 : 0.0;
       forward_free = free[3] + share[3] * (free[2] + share[2] * (free[1] + share[1] * free[0]));
-      back_free = fb_gain * free[5] + back_cross * free[4];
+      back_free = fb_gain * free[5] + back_cross * free[4] + tap_node;
       error = (out[6] + ota_term - back_free - back_slope * (forward_free + buffer_term)) * loop_scale;
 
       // SLEW AND RANGE OF THE FIRST SECTION
@@ -380,17 +438,15 @@ module artpga_model import artpga_fit::*; #(
         linear = out[0] - FALL_PER_STEP;
       else
         linear = free[0] + share[0] * admo * error;
-      first = linear;
-      if (first > out[0] + RISE_PER_STEP || first < out[0] - FALL_PER_STEP || first > top || first < bottom) begin
-        if (first > out[0] + RISE_PER_STEP)
-          first = out[0] + RISE_PER_STEP;
-        if (first < out[0] - FALL_PER_STEP)
-          first = out[0] - FALL_PER_STEP;
-        if (first > top)
-          first = top;
-        if (first < bottom)
-          first = bottom;
-      end
+
+      // The input pair's current saturates as tanh of its drive, so the first section
+      // moves by the slew rate times tanh of the linear move over the slew rate.
+      step_rate = linear > out[0] ? RISE_PER_STEP : FALL_PER_STEP;
+      first = rail != 0.0 ? linear : out[0] + step_rate * $tanh((linear - out[0]) / step_rate);
+      if (first > top)
+        first = top;
+      if (first < bottom)
+        first = bottom;
 
       // OPEN LOOP
       in[0] = admo * error;
@@ -418,7 +474,14 @@ module artpga_model import artpga_fit::*; #(
       // A limited output leaves a different error, which becomes the section's input
       // so that the next step continues from it in the linear regime.
       if (rail != 0.0 || first != linear || level != out[3])
-        in[0] = admo * (out[6] + ota_term - fb_gain * out[5]);
+        in[0] = admo * (out[6] + ota_term - fb_gain * out[5] - tap_node);
+
+      // LADDER NODES
+      node_t4 *= keep_t4;
+      node_t2 *= keep_t2;
+      node_t1 *= keep_t1;
+      if (shorted)
+        short_nodes(gain_pins, level + buffer_term);
     end
   end
 

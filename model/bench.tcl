@@ -97,7 +97,7 @@ cd $dir
 
 # TRANSISTORS FOR THE FIT
 # Open loop, feedback, closed loop and input pole at each gain, DC points, codes, slew
-# and the chopper, at VOUT = 2.0 V.
+# and the chopper at VOUT = 2.0 V, then the ladder's shorts.
 set output [simulate response "artpga responses for the model fit" [list [source_text model/response.sp]]]
 set handle [open large_signal.txt w]
 foreach line [split $output \n] {
@@ -116,11 +116,15 @@ foreach gain {1 2 4 8} {
 }
 need_files $written
 
+# The tap's ladder node shorted for 1 us at gains 2, 4 and 8, and its recovery
+simulate ladder "artpga ladder shorts for the model fit" [list [source_text model/ladder.sp]]
+need_files {ladder_g2 ladder_g4 ladder_g8}
+
 # FIT
 set output [run fit.log $python [file join $root model fit.py] $dir \
     --svh [file join $dir artpga_fit.svh] --figures large_signal.txt --label "$corner, VOUT 2.0 V"]
 figures $output fit
-foreach name {fit_residual_pct input_pole_mhz} {
+foreach name {fit_residual_pct input_pole_mhz ladder_tau_t4_us short_tau_ns} {
     if {![info exists fit($name)]} {
         fail "the fit printed no $name, see fit.log"
     }

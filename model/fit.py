@@ -46,6 +46,18 @@ PAIR_Q_STARTS = (0.7, 2.0, 6.0)
 # The fitted closed loop must match the measured one in bandwidth and peaking.
 CLOSED_LOOP_LIMIT = 0.03
 
+# LADDER RECORDS
+# At gains 2, 4 and 8 the tap's ladder node is shorted to its neighbour through the
+# tree from 1 us for 1 us (model/ladder.sp). The short's time constant is read on t4,
+# where the pull is largest, and each node's recovery from 50 ns after the release
+# until its deviation falls to 5% of that.
+LADDER_NODES = {2: ("T4", 0.5), 4: ("T2", 0.25), 8: ("T1", 0.125)}
+LADDER_SHORT_S = 1e-6
+LADDER_RELEASE_S = 2e-6
+LADDER_EDGE_S = 20e-9
+LADDER_SETTLE_S = 50e-9
+LADDER_FLOOR = 0.05
+
 CODE_PATTERNS = ("0000", "0001", "0010", "0011", "0100", "0111",
                  "1000", "1011", "1100", "1101", "1110", "1111")
 DC_NAMES = ("dc_vref_v",) + tuple(f"dc_{node}_{polarity}_v"
@@ -59,6 +71,7 @@ RAILS = (-1.0, 0.0, 1.0)
 PACKAGE_SECTIONS = (
     ("OUTPUT RANGE AND SLEW", ("SWING_TOP_V", "SWING_BOTTOM_V", "SLEW_RISE_V_PER_US", "SLEW_FALL_V_PER_US")),
     ("GAIN PINS THAT DO NOT COMPLEMENT", tuple(f"CODE_GAIN_{pattern}" for pattern in CODE_PATTERNS)),
+    ("LADDER", ("LADDER_TAU_T4_S", "LADDER_TAU_T2_S", "LADDER_TAU_T1_S", "SHORT_TAU_S")),
     ("CHOPPER", ("OTA_OFFSET_NOMINAL_V", "OTA_RESIDUAL_NOMINAL_V", "BUFFER_OFFSET_NOMINAL_V",
                  "BUFFER_RESIDUAL_NOMINAL_V", "CHOP_KICK_AB_V", "CHOP_KICK_BA_V",
                  "CHOP_LOW_RAIL", "CHOP_HIGH_RAIL")),
@@ -505,6 +518,93 @@ def large_signal(figures, admo, fb_gain):
     return values
 
 
+# LADDER
+
+def read_record(path, vectors):
+    """Time and each vector of an ngspice wrdata file that writes several real vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 2 * vectors:
+            raise FitError(f"{path}:{number}: {len(fields)} columns, expected {2 * vectors}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FitError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise FitError(f"{path}:{number}: value not finite in '{line.strip()}'")
+        rows.append(values)
+    if len(rows) < MIN_POINTS:
+        raise FitError(f"{path}: {len(rows)} points, expected at least {MIN_POINTS}")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise FitError(f"{path}: times must rise from line to line")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(vectors)]
+
+
+def ladder_deviation(path, ratio, vref):
+    """Time and the tap's deviation from its ideal share of FB."""
+    time, (tap, fb) = read_record(path, 2)
+    return time, tap - (vref + ratio * (fb - vref))
+
+
+def recovery_time(label, time, deviation):
+    """Time constant of the deviation's decay after the release, from a straight line in log."""
+    start = LADDER_RELEASE_S + LADDER_EDGE_S / 2 + LADDER_SETTLE_S
+    after = time >= start
+    if not np.any(after) or time[-1] < start + 1e-6:
+        raise FitError(f"{label}: record ends at {time[-1]:.4g} s, before the recovery")
+    first = np.interp(start, time, deviation)
+    if first == 0:
+        raise FitError(f"{label}: no deviation at the release")
+    span = after & (deviation * np.sign(first) > LADDER_FLOOR * abs(first))
+    ends = np.nonzero(after & ~span)[0]
+    if len(ends):
+        span &= time < time[ends[0]]
+    if np.count_nonzero(span) < MIN_POINTS:
+        raise FitError(f"{label}: {np.count_nonzero(span)} points of recovery")
+    slope = np.polyfit(time[span], np.log(np.abs(deviation[span])), 1)[0]
+    if not slope < 0:
+        raise FitError(f"{label}: the deviation does not decay after the release")
+    return -1 / slope
+
+
+def short_time(label, time, deviation):
+    """Time constant of the pull on the node once the short is on, from its 63% point."""
+    start = LADDER_SHORT_S + LADDER_EDGE_S / 2
+    during = (time >= LADDER_SHORT_S) & (time <= LADDER_SHORT_S + 10 * LADDER_EDGE_S)
+    if np.count_nonzero(during) < MIN_POINTS:
+        raise FitError(f"{label}: {np.count_nonzero(during)} points after the short begins")
+    magnitude = np.abs(deviation[during])
+    level = (1 - math.exp(-1)) * np.max(magnitude)
+    reached = np.nonzero(magnitude >= level)[0][0]
+    if reached == 0:
+        raise FitError(f"{label}: the node has moved before the short begins")
+    before, after = time[during][reached - 1], time[during][reached]
+    crossing = before + (after - before) * (level - magnitude[reached - 1]) / (magnitude[reached] - magnitude[reached - 1])
+    tau = crossing - start
+    if not tau > 0:
+        raise FitError(f"{label}: the node moves before the short begins")
+    return tau
+
+
+def fit_ladder(folder, vref):
+    """Recovery time constant of each tap node and the short's, by package name."""
+    values = {}
+    for gain, (node, ratio) in LADDER_NODES.items():
+        label = f"ladder_g{gain}"
+        time, deviation = ladder_deviation(folder / label, ratio, vref)
+        values[f"LADDER_TAU_{node}_S"] = recovery_time(label, time, deviation)
+        if node == "T4":
+            values["SHORT_TAU_S"] = short_time(label, time, deviation)
+    return values
+
+
 # ONE FOLDER
 
 def fit_gain(folder, gain, input_params):
@@ -597,6 +697,7 @@ def main(argv=None):
         input_params, input_residual = fit_input(folder, args.source_ohm)
         results = {gain: fit_gain(folder, gain, input_params) for gain in GAINS}
         large = large_signal(figures, results[8].open_params[0], results[8].feedback_params[0])
+        large.update(fit_ladder(folder, figures["dc_vref_v"]))
         text = package_text(args.folder, args.label, results, input_params, large)
     except FitError as error:
         print(f"fit: {error}", file=sys.stderr)
@@ -618,6 +719,9 @@ def main(argv=None):
     print(f"input_pole_mhz = {1 / (2 * math.pi * input_params[0] * input_params[1]) / 1e6:.3f}")
     print(f"ota_offset_uv = {1e6 * large['OTA_OFFSET_NOMINAL_V']:.1f}")
     print(f"buffer_offset_uv = {1e6 * large['BUFFER_OFFSET_NOMINAL_V']:.1f}")
+    for node in ("T4", "T2", "T1"):
+        print(f"ladder_tau_{node.lower()}_us = {1e6 * large[f'LADDER_TAU_{node}_S']:.4f}")
+    print(f"short_tau_ns = {1e9 * large['SHORT_TAU_S']:.2f}")
     return 0
 
 

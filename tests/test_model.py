@@ -69,7 +69,7 @@ def parameters_of(text):
         match = PARAMETER.match(line)
         if match:
             values[match.group(2)] = float(match.group(3))
-    assert len(values) == 74, "case file does not hold every name of the fit package"
+    assert len(values) == 78, "case file does not hold every name of the fit package"
     return values
 
 
@@ -258,6 +258,54 @@ OFFSETS = """
     hold(40e3);
     show("a_again_v");
 """
+
+def fast_slew(text):
+    """The case with slew rates far above any move, so that only the linear loop acts."""
+    for name in ("SLEW_RISE_V_PER_US", "SLEW_FALL_V_PER_US"):
+        text = with_value(text, name, 1e6)
+    return text
+
+
+def fast_loop_text():
+    """The one-pole case with its dominant pole 1000 times higher, so that VOUT follows the
+    tap within nanoseconds and shows the ladder node's deviation times the gain."""
+    text = case_text("one_pole")
+    for gain in GAINS:
+        text = with_value(text, f"POLE1_G{gain}_HZ", 1e4)
+    return text
+
+
+# A short of top and t4 at gain 2 (G0 and G0B high), then of t2 and t1 at gain 4 (G0
+# and G0B high again), each released after 1 us.
+LADDER = """
+    code(1);
+    vin = 1.3 + 0.7 / 2;
+    hold(5e3);
+    show("g2_before_v");
+    g0b = 1'b1;
+    hold(1e3);
+    g0b = 1'b0;
+    hold(100);
+    show("g2_early_v");
+    hold(300);
+    show("g2_late_v");
+    hold(5e3);
+    show("g2_after_v");
+    code(2);
+    vin = 1.3 + 0.7 / 4;
+    hold(5e3);
+    show("g4_before_v");
+    g0 = 1'b1;
+    hold(1e3);
+    g0 = 1'b0;
+    hold(100);
+    show("g4_early_v");
+    hold(300);
+    show("g4_late_v");
+    hold(5e3);
+    show("g4_after_v");
+"""
+
 
 KICK = """
     hold(1);
@@ -461,7 +509,8 @@ def runs(tmp_path_factory):
         "slew": partial(run_bench, name="slew", body=SLEW, fit_text=case_text("large")),
         "clamp": partial(run_bench, name="clamp", body=CLAMP, fit_text=case_text("large")),
         "range": partial(run_bench, name="range", body=RANGE, fit_text=case_text("large")),
-        "codes": partial(run_bench, name="codes", body=CODES, fit_text=case_text("large")),
+        "codes": partial(run_bench, name="codes", body=CODES, fit_text=fast_slew(case_text("large"))),
+        "ladder": partial(run_bench, name="ladder", body=LADDER, fit_text=fast_loop_text()),
         "unknown": partial(run_bench, name="unknown", body=UNKNOWN, fit_text=case_text("large")),
         "offsets": partial(run_bench, name="offsets", body=OFFSETS, fit_text=case_text("chop")),
         "kick": partial(run_bench, name="kick", body=KICK, fit_text=case_text("large")),
@@ -795,6 +844,21 @@ def test_offsets_follow_polarity(runs):
     assert (referred_a - referred_b) / 2 == pytest.approx(offset, rel=1e-4)
     assert (referred_a + referred_b) / 2 == pytest.approx(residual, rel=1e-3)
     assert figures["a_again_v"] == pytest.approx(figures["a_v"], abs=1e-9)
+
+
+def test_ladder_node_recovers_after_a_short(runs):
+    figures = figures_of(runs["ladder"])
+    p = parameters_of(fast_loop_text())
+    # Top pulls t4 up toward FB, so INN reads high and VOUT low after the release, and
+    # the node's deviation decays with its own time constant.
+    for gain, node, sign in ((2, "T4", -1), (4, "T2", 1)):
+        final = figures[f"g{gain}_after_v"]
+        assert figures[f"g{gain}_before_v"] == pytest.approx(2.0, abs=1e-4)
+        assert final == pytest.approx(2.0, abs=1e-4)
+        early = figures[f"g{gain}_early_v"] - final
+        late = figures[f"g{gain}_late_v"] - final
+        assert sign * early > 0.02
+        assert late / early == pytest.approx(math.exp(-300e-9 / p[f"LADDER_TAU_{node}_S"]), rel=0.01)
 
 
 def test_kick_in_both_directions(runs):

@@ -16,6 +16,17 @@ PAIR = {"q07": (1.5e5, (5.0, 2.5e6), (8e6, 0.7)), "q15": (1e5, (5.0, 2.5e6), (8e
 FAST_LOOP = (8e5, (2.0, 2e6, 20e6, 60e6))
 INPUT_R_OHM = 20e3
 INPUT_C_F = 1.6e-12
+
+# LADDER RECORDS
+# The tap's deviation from its share of FB: none before the short at 1 us, an approach
+# to PULL with SHORT_TAU_S from the short's mid edge, and a decay with the node's own
+# time constant from the release's mid edge at 2 us. FB holds 2.0 V.
+LADDER_TIME = np.arange(0, 6e-6 + 1e-12, 2e-9)
+LADDER_FB_V = 2.0
+LADDER_PULL = {2: 0.15, 4: -0.04, 8: 0.06}
+LADDER_TAU_S = {2: 0.3e-6, 4: 0.4e-6, 8: 0.5e-6}
+LADDER_RATIO = {2: 0.5, 4: 0.25, 8: 0.125}
+SHORT_TAU_S = 15e-9
 SOURCE_OHM = 10e3
 
 # CLOSED LOOPS
@@ -91,6 +102,16 @@ def write(name, body):
     (HERE / name).write_text("\n".join([TITLE] + body) + "\n")
 
 
+def ladder_lines(gain, tau_s):
+    on = np.clip(LADDER_TIME - 1.01e-6, 0, None)
+    deviation = LADDER_PULL[gain] * (1 - np.exp(-on / SHORT_TAU_S))
+    released = LADDER_TIME > 2.01e-6
+    at_release = LADDER_PULL[gain] * (1 - np.exp(-1e-6 / SHORT_TAU_S))
+    deviation[released] = at_release * np.exp(-(LADDER_TIME[released] - 2.01e-6) / tau_s)
+    tap = DC_VREF_V + LADDER_RATIO[gain] * (LADDER_FB_V - DC_VREF_V) + deviation
+    return [f" {t: .10e}  {v: .10e}  {t: .10e}  {LADDER_FB_V: .10e}" for t, v in zip(LADDER_TIME, tap)]
+
+
 def main():
     four_pole = lines(FREQUENCY, open_loop(FREQUENCY, *FOUR_POLE))
     write("fit_four_pole.txt", four_pole)
@@ -124,6 +145,9 @@ def main():
     write("fit_input_pin.txt", lines(FREQUENCY, one_pole(FREQUENCY, tau_pin)))
     write("fit_input_source.txt", lines(FREQUENCY, one_pole(FREQUENCY, tau_source)))
     write("fit_input_source_fast.txt", lines(FREQUENCY, one_pole(FREQUENCY, 0.8 * tau_pin)))
+    for gain, tau_s in LADDER_TAU_S.items():
+        write(f"fit_ladder_g{gain}.txt", ladder_lines(gain, tau_s))
+    write("fit_ladder_growing_g4.txt", ladder_lines(4, -LADDER_TAU_S[4]))
 
     # FIGURES
     good = figures()

@@ -81,6 +81,12 @@ package artpga_fit;
   localparam real CODE_GAIN_1110 = 1.10000e+01;
   localparam real CODE_GAIN_1111 = 8.50000e-01;
 
+  // LADDER
+  localparam real LADDER_TAU_T4_S = 3.00000e-07;
+  localparam real LADDER_TAU_T2_S = 4.00000e-07;
+  localparam real LADDER_TAU_T1_S = 5.00000e-07;
+  localparam real SHORT_TAU_S = 1.50000e-08;
+
   // CHOPPER
   localparam real OTA_OFFSET_NOMINAL_V = 0.00000e+00;
   localparam real OTA_RESIDUAL_NOMINAL_V = 0.00000e+00;

@@ -57,7 +57,6 @@ module artpga_model import artpga_fit::*; #(
   // through the ladder with its own time constant.
   real node_t4 = 0.0, node_t2 = 0.0, node_t1 = 0.0;
   real tap_node;                             // deviation of the tap's node
-  real pull;                                 // share of a short's difference taken in one step
   real keep_t4, keep_t2, keep_t1;
   integer tap_code = 0;
   bit  shorted = 1'b0;
@@ -272,40 +271,74 @@ module artpga_model import artpga_fit::*; #(
 
   // SHORTS THROUGH THE TREE
   // With G0 equal to G0B the first level joins top with t4 and t2 with t1; with G1
-  // equal to G1B the second level joins the nodes that the first level selects. A
-  // group pulls its nodes toward FB where it holds the top, else toward their mean.
-  task automatic short_nodes(input logic [3:0] pattern, input real fb);
-    real volts [0:3];                        // top, t4, t2, t1
-    bit  member [0:3];
-    bit  first_a [0:3];
-    bit  first_b [0:3];
-    real sum;
+  // equal to G1B the second level joins the nodes that the first level selects. Pins
+  // both high turn on the NMOS halves, both low the PMOS halves. A group pulls its
+  // nodes toward FB where it holds the top, else toward their mean, with a time
+  // constant that goes as 1 / overdrive^2 of the half: the NMOS gate at VDD over the
+  // lowest node, the PMOS gate at VSS under the highest. A move of t4 carries over to
+  // t2 and t1 through the shunts.
+  function automatic real pull_of(input logic by_nmos, input real lowest, input real highest);
+    real overdrive, reference, tau;
+    if (by_nmos) begin
+      overdrive = vdd - vref - lowest - NMOS_THRESHOLD_V;
+      reference = vdd - NMOS_SHORT_LEVEL_V - NMOS_THRESHOLD_V;
+      tau = NMOS_SHORT_TAU_S;
+    end else begin
+      overdrive = vref + highest - vss - PMOS_THRESHOLD_V;
+      reference = PMOS_SHORT_LEVEL_V - PMOS_THRESHOLD_V;
+      tau = PMOS_SHORT_TAU_S;
+    end
+    if (overdrive <= 0.0)
+      return 0.0;
+    return 1.0 - $exp(-STEP_NS * 1e-9 * overdrive * overdrive / (tau * reference * reference));
+  endfunction
+
+  // members: bit 0 top, 1 t4, 2 t2, 3 t1
+  task automatic short_group(input logic [3:0] members, input logic by_nmos, input real fb);
+    real volts [0:3];                        // top, t4, t2, t1, about VREF
+    real lowest, highest, sum, pull, moved;
     integer count;
     volts[0] = fb;
     volts[1] = fb / 2.0 + node_t4;
     volts[2] = fb / 4.0 + node_t2;
     volts[3] = fb / 8.0 + node_t1;
-    for (int n = 0; n < 4; n++) begin
-      first_a[n] = pattern[1] == pattern[0] ? n < 2 : pattern[1] ? n == 1 : n == 0;
-      first_b[n] = pattern[1] == pattern[0] ? n >= 2 : pattern[1] ? n == 3 : n == 2;
-    end
-    for (int group = 0; group < 2; group++) begin
-      count = 0;
-      sum = 0.0;
-      for (int n = 0; n < 4; n++) begin
-        member[n] = pattern[3] == pattern[2] ? first_a[n] || first_b[n] : group == 0 ? first_a[n] : first_b[n];
-        if (member[n]) begin
-          count++;
-          sum += volts[n];
-        end
+    count = 0;
+    sum = 0.0;
+    lowest = 1e30;
+    highest = -1e30;
+    for (int n = 0; n < 4; n++)
+      if (members[n]) begin
+        count++;
+        sum += volts[n];
+        lowest = volts[n] < lowest ? volts[n] : lowest;
+        highest = volts[n] > highest ? volts[n] : highest;
       end
-      if (count > 1 && !(pattern[3] == pattern[2] && group == 1)) begin
-        target = member[0] ? volts[0] : sum / count;
-        if (member[1]) node_t4 += (target - volts[1]) * pull;
-        if (member[2]) node_t2 += (target - volts[2]) * pull;
-        if (member[3]) node_t1 += (target - volts[3]) * pull;
-      end
+    if (count < 2)
+      return;
+    target = members[0] ? volts[0] : sum / count;
+    pull = pull_of(by_nmos, lowest, highest);
+    if (members[1]) begin
+      moved = (target - volts[1]) * pull;
+      node_t4 += moved;
+      node_t2 += LADDER_COUPLING * moved;
+      node_t1 += LADDER_COUPLING * moved;
     end
+    if (members[2])
+      node_t2 += (target - volts[2]) * pull;
+    if (members[3])
+      node_t1 += (target - volts[3]) * pull;
+  endtask
+
+  task automatic short_nodes(input logic [3:0] pattern, input real fb);
+    logic [3:0] first_a, first_b;            // nodes on pa and on pb after the first level
+    first_a = pattern[1] == pattern[0] ? 4'b0011 : pattern[1] ? 4'b0010 : 4'b0001;
+    first_b = pattern[1] == pattern[0] ? 4'b1100 : pattern[1] ? 4'b1000 : 4'b0100;
+    if (pattern[1] == pattern[0]) begin
+      short_group(first_a, pattern[1], fb);
+      short_group(first_b, pattern[1], fb);
+    end
+    if (pattern[3] == pattern[2])
+      short_group(first_a | first_b, pattern[3], fb);
   endtask
 
   // SUPPLY AND BIAS
@@ -348,7 +381,6 @@ module artpga_model import artpga_fit::*; #(
     keep_t4 = $exp(-STEP_NS * 1e-9 / LADDER_TAU_T4_S);
     keep_t2 = $exp(-STEP_NS * 1e-9 / LADDER_TAU_T2_S);
     keep_t1 = $exp(-STEP_NS * 1e-9 / LADDER_TAU_T1_S);
-    pull = 1.0 - $exp(-STEP_NS * 1e-9 / SHORT_TAU_S);
     if (SOURCE_OHM + INPUT_R_OHM > 0.0 && INPUT_C_F > 0.0) begin
       decay[6] = decay_of(1.0 / (TWO_PI * (SOURCE_OHM + INPUT_R_OHM) * INPUT_C_F));
       keep[6] = keep_of(1.0 / (TWO_PI * (SOURCE_OHM + INPUT_R_OHM) * INPUT_C_F));

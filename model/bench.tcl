@@ -116,15 +116,15 @@ foreach gain {1 2 4 8} {
 }
 need_files $written
 
-# The tap's ladder node shorted for 1 us at gains 2, 4 and 8, and its recovery
+# Shorts through the tree by each kind of half, and the ladder nodes' recovery
 simulate ladder "artpga ladder shorts for the model fit" [list [source_text model/ladder.sp]]
-need_files {ladder_g2 ladder_g4 ladder_g8}
+need_files {ladder_n2_20 ladder_n2_26 ladder_p2_20 ladder_p2_15 ladder_n4_20 ladder_n8_20}
 
 # FIT
 set output [run fit.log $python [file join $root model fit.py] $dir \
     --svh [file join $dir artpga_fit.svh] --figures large_signal.txt --label "$corner, VOUT 2.0 V"]
 figures $output fit
-foreach name {fit_residual_pct input_pole_mhz ladder_tau_t4_us short_tau_ns} {
+foreach name {fit_residual_pct input_pole_mhz ladder_tau_t4_us ladder_coupling nmos_threshold_v pmos_threshold_v} {
     if {![info exists fit($name)]} {
         fail "the fit printed no $name, see fit.log"
     }

@@ -47,20 +47,24 @@ PAIR_Q_STARTS = (0.7, 2.0, 6.0)
 CLOSED_LOOP_LIMIT = 0.03
 
 # LADDER RECORDS
-# At gains 2, 4 and 8 the tap's ladder node is shorted to its neighbour through the
-# tree from 1 us for 1 us (model/ladder.sp). The short's time constant is read on t4,
-# where the pull is largest, and each node's recovery from 50 ns after the release
-# until its deviation falls to 5% of that.
-LADDER_NODES = {2: ("T4", 0.5), 4: ("T2", 0.25), 8: ("T1", 0.125)}
+# At gain 2 both first-level halves of one kind are turned on from 1 us for 1 us
+# (model/ladder.sp), which shorts top to t4 and t2 to t1: the NMOS halves at VOUT 2.0
+# and 2.6 V, where they weaken, the PMOS halves at 2.0 and 1.5 V. A half's pull on t4
+# is read as the time to 63% of its peak, and its strength against the node voltage
+# from the two levels. Gains 4 and 8 give the recovery of t2 and t1, each fitted from
+# 50 ns after the release until its deviation falls to 5%.
+LADDER_RUNS = ("n2_20", "n2_26", "p2_20", "p2_15", "n4_20", "n8_20")
+LADDER_RATIOS = (0.5, 0.25, 0.125)
 LADDER_SHORT_S = 1e-6
 LADDER_RELEASE_S = 2e-6
 LADDER_EDGE_S = 20e-9
 LADDER_SETTLE_S = 50e-9
+LADDER_PEAK_S = 300e-9
 LADDER_FLOOR = 0.05
 
 CODE_PATTERNS = ("0000", "0001", "0010", "0011", "0100", "0111",
                  "1000", "1011", "1100", "1101", "1110", "1111")
-DC_NAMES = ("dc_vref_v",) + tuple(f"dc_{node}_{polarity}_v"
+DC_NAMES = ("dc_vref_v", "dc_vdd_v") + tuple(f"dc_{node}_{polarity}_v"
                                   for polarity in "ab" for node in ("vout", "filtered", "tap"))
 FIGURE_NAMES = DC_NAMES + (
     "swing_top_v", "swing_bottom_v", "slew_rise_v_per_us", "slew_fall_v_per_us",
@@ -71,7 +75,9 @@ RAILS = (-1.0, 0.0, 1.0)
 PACKAGE_SECTIONS = (
     ("OUTPUT RANGE AND SLEW", ("SWING_TOP_V", "SWING_BOTTOM_V", "SLEW_RISE_V_PER_US", "SLEW_FALL_V_PER_US")),
     ("GAIN PINS THAT DO NOT COMPLEMENT", tuple(f"CODE_GAIN_{pattern}" for pattern in CODE_PATTERNS)),
-    ("LADDER", ("LADDER_TAU_T4_S", "LADDER_TAU_T2_S", "LADDER_TAU_T1_S", "SHORT_TAU_S")),
+    ("LADDER", ("LADDER_TAU_T4_S", "LADDER_TAU_T2_S", "LADDER_TAU_T1_S", "LADDER_COUPLING",
+                "NMOS_SHORT_TAU_S", "NMOS_SHORT_LEVEL_V", "NMOS_THRESHOLD_V",
+                "PMOS_SHORT_TAU_S", "PMOS_SHORT_LEVEL_V", "PMOS_THRESHOLD_V")),
     ("CHOPPER", ("OTA_OFFSET_NOMINAL_V", "OTA_RESIDUAL_NOMINAL_V", "BUFFER_OFFSET_NOMINAL_V",
                  "BUFFER_RESIDUAL_NOMINAL_V", "CHOP_KICK_AB_V", "CHOP_KICK_BA_V",
                  "CHOP_LOW_RAIL", "CHOP_HIGH_RAIL")),
@@ -547,10 +553,10 @@ def read_record(path, vectors):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(vectors)]
 
 
-def ladder_deviation(path, ratio, vref):
-    """Time and the tap's deviation from its ideal share of FB."""
-    time, (tap, fb) = read_record(path, 2)
-    return time, tap - (vref + ratio * (fb - vref))
+def ladder_nodes(path, vref):
+    """Time, FB and the deviations of t4, t2 and t1 from their shares of FB."""
+    time, (tap, fb, *nodes) = read_record(path, 5)
+    return time, fb, [node - (vref + ratio * (fb - vref)) for node, ratio in zip(nodes, LADDER_RATIOS)]
 
 
 def recovery_time(label, time, deviation):
@@ -575,9 +581,9 @@ def recovery_time(label, time, deviation):
 
 
 def short_time(label, time, deviation):
-    """Time constant of the pull on the node once the short is on, from its 63% point."""
+    """Time constant of the pull on the node once the short is on, from 63% of its peak."""
     start = LADDER_SHORT_S + LADDER_EDGE_S / 2
-    during = (time >= LADDER_SHORT_S) & (time <= LADDER_SHORT_S + 10 * LADDER_EDGE_S)
+    during = (time >= LADDER_SHORT_S) & (time <= LADDER_SHORT_S + LADDER_PEAK_S)
     if np.count_nonzero(during) < MIN_POINTS:
         raise FitError(f"{label}: {np.count_nonzero(during)} points after the short begins")
     magnitude = np.abs(deviation[during])
@@ -593,15 +599,55 @@ def short_time(label, time, deviation):
     return tau
 
 
-def fit_ladder(folder, vref):
-    """Recovery time constant of each tap node and the short's, by package name."""
-    values = {}
-    for gain, (node, ratio) in LADDER_NODES.items():
-        label = f"ladder_g{gain}"
-        time, deviation = ladder_deviation(folder / label, ratio, vref)
-        values[f"LADDER_TAU_{node}_S"] = recovery_time(label, time, deviation)
-        if node == "T4":
-            values["SHORT_TAU_S"] = short_time(label, time, deviation)
+def threshold(label, taus, overdrive_of):
+    """Threshold at which a half stops conducting, from its pull at two node voltages.
+
+    The pull's time constant goes as 1 / overdrive^2, and overdrive_of(threshold, k)
+    gives the overdrive of run k, so the ratio of the two time constants fixes it."""
+    ratio = math.sqrt(taus[0] / taus[1])
+    try:
+        return brentq(lambda vt: overdrive_of(vt, 1) - ratio * overdrive_of(vt, 0), -3.0, 3.0, xtol=1e-6)
+    except ValueError:
+        raise FitError(f"{label}: pulls of {taus[0] * 1e9:.3g} and {taus[1] * 1e9:.3g} ns give no threshold") from None
+
+
+def fit_ladder(folder, vref, vdd):
+    """The ladder nodes' recovery, the coupling from t4 to t2 and t1, and each half's pull, by package name."""
+    runs = {run: ladder_nodes(folder / f"ladder_{run}", vref) for run in LADDER_RUNS}
+    values = {
+        "LADDER_TAU_T4_S": recovery_time("ladder_n2_20", runs["n2_20"][0], runs["n2_20"][2][0]),
+        "LADDER_TAU_T2_S": recovery_time("ladder_n4_20", runs["n4_20"][0], runs["n4_20"][2][1]),
+        "LADDER_TAU_T1_S": recovery_time("ladder_n8_20", runs["n8_20"][0], runs["n8_20"][2][2]),
+    }
+
+    # coupling: the shift of t2 and t1 over t4's at t4's peak
+    time, fb, (t4, t2, t1) = runs["n2_20"]
+    during = (time >= LADDER_SHORT_S) & (time <= LADDER_SHORT_S + LADDER_PEAK_S)
+    peak = np.argmax(np.abs(t4[during]))
+    values["LADDER_COUPLING"] = float((t2[during][peak] + t1[during][peak]) / 2 / t4[during][peak])
+    if not 0 <= values["LADDER_COUPLING"] < 1:
+        raise FitError(f"ladder_n2_20: coupling {values['LADDER_COUPLING']:.3g} from t4 is outside 0 to 1")
+
+    # NMOS halves by t4, the lower node, PMOS halves by FB, the upper one
+    for half, low, high, node_of in (("NMOS", "n2_20", "n2_26", lambda fb, t4: t4),
+                                      ("PMOS", "p2_20", "p2_15", lambda fb, t4: fb)):
+        taus, levels = [], []
+        for run in (low, high):
+            time, fb, (t4, _, _) = runs[run]
+            taus.append(short_time(f"ladder_{run}", time, t4))
+            before = np.searchsorted(time, LADDER_SHORT_S) - 1
+            levels.append(float(node_of(fb[before], t4[before] + vref + 0.5 * (fb[before] - vref))))
+        if half == "NMOS":
+            vt = threshold("NMOS halves", taus, lambda vt, k: vdd - levels[k] - vt)
+            if not 0 < vt < vdd - max(levels):
+                raise FitError(f"NMOS halves: threshold {vt:.3g} V leaves no overdrive at {max(levels):.3g} V")
+        else:
+            vt = threshold("PMOS halves", taus, lambda vt, k: levels[k] - vt)
+            if not 0 < vt < min(levels):
+                raise FitError(f"PMOS halves: threshold {vt:.3g} V leaves no overdrive at {min(levels):.3g} V")
+        values[f"{half}_SHORT_TAU_S"] = taus[0]
+        values[f"{half}_SHORT_LEVEL_V"] = levels[0]
+        values[f"{half}_THRESHOLD_V"] = vt
     return values
 
 
@@ -697,7 +743,7 @@ def main(argv=None):
         input_params, input_residual = fit_input(folder, args.source_ohm)
         results = {gain: fit_gain(folder, gain, input_params) for gain in GAINS}
         large = large_signal(figures, results[8].open_params[0], results[8].feedback_params[0])
-        large.update(fit_ladder(folder, figures["dc_vref_v"]))
+        large.update(fit_ladder(folder, figures["dc_vref_v"], figures["dc_vdd_v"]))
         text = package_text(args.folder, args.label, results, input_params, large)
     except FitError as error:
         print(f"fit: {error}", file=sys.stderr)
@@ -721,7 +767,10 @@ def main(argv=None):
     print(f"buffer_offset_uv = {1e6 * large['BUFFER_OFFSET_NOMINAL_V']:.1f}")
     for node in ("T4", "T2", "T1"):
         print(f"ladder_tau_{node.lower()}_us = {1e6 * large[f'LADDER_TAU_{node}_S']:.4f}")
-    print(f"short_tau_ns = {1e9 * large['SHORT_TAU_S']:.2f}")
+    print(f"ladder_coupling = {large['LADDER_COUPLING']:.4f}")
+    for half in ("NMOS", "PMOS"):
+        print(f"{half.lower()}_short_tau_ns = {1e9 * large[f'{half}_SHORT_TAU_S']:.2f}")
+        print(f"{half.lower()}_threshold_v = {large[f'{half}_THRESHOLD_V']:.3f}")
     return 0
 
 

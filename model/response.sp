@@ -103,10 +103,12 @@ destroy all
 * Printed to eleven digits, since the offsets are differences of microvolts.
 op
 let dc_vref_v = v(vref)
+let dc_vdd_v = v(vdd)
 let dc_vout_a_v = v(vout)
 let dc_filtered_a_v = v(xdut.xcore.xota.filtered)
 let dc_tap_a_v = v(xdut.tap)
 print dc_vref_v
+print dc_vdd_v
 print dc_vout_a_v
 print dc_filtered_a_v
 print dc_tap_a_v

@@ -21,9 +21,11 @@ FOUR_POLE = (2e5, [5.0, 2.5e6, 12e6, 40e6])
 TWO_POLE = (1e4, [100.0, 3e6])
 FEEDBACK = {gain: (1.0 / gain, 1.5e6, 1.2e6, 20e6) for gain in GAINS}
 RISING = (1.0 / 8, 0.8e6, 1.6e6, 30e6)
-LADDER_TAU_S = {2: 0.3e-6, 4: 0.4e-6, 8: 0.5e-6}
-LADDER_NODES = {2: "T4", 4: "T2", 8: "T1"}
-SHORT_TAU_S = 15e-9
+LADDER_RUNS = ("n2_20", "n2_26", "p2_20", "p2_15", "n4_20", "n8_20")
+LADDER_TAU_S = {"T4": 0.3e-6, "T2": 0.4e-6, "T1": 0.5e-6}
+LADDER_RECOVERY = {"T4": ("n2_20", 0), "T2": ("n4_20", 1), "T1": ("n8_20", 2)}
+LADDER_COUPLING = 0.35
+HALVES = {"NMOS": (15e-9, 1.65, 0.9), "PMOS": (20e-9, 2.0, 0.5)}  # time constant, level, threshold
 PAIR = {"q07": (1.5e5, [5.0, 2.5e6], (8e6, 0.7)), "q15": (1e5, [5.0, 2.5e6], (8e6, 1.5))}
 FAST_LOOP = (8e5, [2.0, 2e6, 20e6, 60e6])
 INPUT = (20e3, 1.6e-12)
@@ -370,8 +372,8 @@ def test_figures_passed_through():
 
 @pytest.mark.parametrize("name,message", [
     ("figures_missing", r"fit_figures_missing\.txt: no chop_kick_ba_v$"),
-    ("figures_garbled", r"fit_figures_garbled\.txt:12: slew_fall_v_per_us is not a number"),
-    ("figures_not_finite", r"fit_figures_not_finite\.txt:8: dc_tap_b_v is not finite"),
+    ("figures_garbled", r"fit_figures_garbled\.txt:13: slew_fall_v_per_us is not a number"),
+    ("figures_not_finite", r"fit_figures_not_finite\.txt:9: dc_tap_b_v is not finite"),
     ("figures_absent", "no such file"),
 ])
 def test_figures_refuse_broken_file(name, message):
@@ -382,7 +384,7 @@ def test_figures_refuse_broken_file(name, message):
 def test_figures_refuse_name_given_twice(tmp_path):
     path = tmp_path / "figures.txt"
     path.write_text((CASES / "fit_figures.txt").read_text() + "swing_top_v = 0.3\n")
-    with pytest.raises(fit.FitError, match="figures.txt:29: swing_top_v is given twice"):
+    with pytest.raises(fit.FitError, match="figures.txt:30: swing_top_v is given twice"):
         fit.read_figures(path)
 
 
@@ -418,8 +420,8 @@ def folder_of(tmp_path, open_cases, closed_cases=None):
         shutil.copy(CASES / f"fit_closed_{closed_cases[gain]}_g{gain}.txt", folder / f"closed_loop_g{gain}")
     shutil.copy(CASES / "fit_input_pin.txt", folder / "input_pin")
     shutil.copy(CASES / "fit_input_source.txt", folder / "input_source")
-    for gain in LADDER_TAU_S:
-        shutil.copy(CASES / f"fit_ladder_g{gain}.txt", folder / f"ladder_g{gain}")
+    for run in LADDER_RUNS:
+        shutil.copy(CASES / f"fit_ladder_{run}.txt", folder / f"ladder_{run}")
     return folder
 
 
@@ -464,7 +466,9 @@ def package_names():
     names += ["SWING_TOP_V", "SWING_BOTTOM_V", "SLEW_RISE_V_PER_US", "SLEW_FALL_V_PER_US"]
     names += [f"CODE_GAIN_{pattern}" for pattern in (
         "0000", "0001", "0010", "0011", "0100", "0111", "1000", "1011", "1100", "1101", "1110", "1111")]
-    names += ["LADDER_TAU_T4_S", "LADDER_TAU_T2_S", "LADDER_TAU_T1_S", "SHORT_TAU_S"]
+    names += ["LADDER_TAU_T4_S", "LADDER_TAU_T2_S", "LADDER_TAU_T1_S", "LADDER_COUPLING",
+              "NMOS_SHORT_TAU_S", "NMOS_SHORT_LEVEL_V", "NMOS_THRESHOLD_V",
+              "PMOS_SHORT_TAU_S", "PMOS_SHORT_LEVEL_V", "PMOS_THRESHOLD_V"]
     names += ["OTA_OFFSET_NOMINAL_V", "OTA_RESIDUAL_NOMINAL_V", "BUFFER_OFFSET_NOMINAL_V",
               "BUFFER_RESIDUAL_NOMINAL_V", "CHOP_KICK_AB_V", "CHOP_KICK_BA_V", "CHOP_LOW_RAIL", "CHOP_HIGH_RAIL"]
     return names
@@ -487,7 +491,8 @@ def test_command_line(tmp_path):
         names += [f"loop_ugf_g{gain}_mhz", f"loop_pm_g{gain}_deg", f"fit_form_g{gain}",
                   f"closed_bw_error_g{gain}_pct", f"closed_peak_error_g{gain}_pct"]
     assert list(figures) == names + ["fit_residual_pct", "input_pole_mhz", "ota_offset_uv", "buffer_offset_uv",
-                                     "ladder_tau_t4_us", "ladder_tau_t2_us", "ladder_tau_t1_us", "short_tau_ns"]
+                                     "ladder_tau_t4_us", "ladder_tau_t2_us", "ladder_tau_t1_us", "ladder_coupling",
+                                     "nmos_short_tau_ns", "nmos_threshold_v", "pmos_short_tau_ns", "pmos_threshold_v"]
     for gain in GAINS:
         ugf, margin = fit.loop_margin(OPEN_PARAMS[OPEN_CASES[gain]], FEEDBACK[gain])
         assert figures[f"loop_ugf_g{gain}_mhz"] == pytest.approx(ugf / 1e6, abs=0.002)
@@ -619,62 +624,72 @@ def test_command_line_refuses_broken_figures(tmp_path, capsys, figures, message)
 
 # LADDER
 
-@pytest.mark.parametrize("gain", [2, 4, 8])
-def test_ladder_recovery_time(gain):
-    node, ratio = fit.LADDER_NODES[gain]
-    time, deviation = fit.ladder_deviation(CASES / f"fit_ladder_g{gain}.txt", ratio, 1.3)
-    assert fit.recovery_time(f"g{gain}", time, deviation) == pytest.approx(LADDER_TAU_S[gain], rel=0.01)
+def ladder_case(run, vref=1.3):
+    return fit.ladder_nodes(CASES / f"fit_ladder_{run}.txt", vref)
 
 
-def test_ladder_short_time():
-    time, deviation = fit.ladder_deviation(CASES / "fit_ladder_g2.txt", 0.5, 1.3)
-    assert fit.short_time("g2", time, deviation) == pytest.approx(SHORT_TAU_S, rel=0.05)
+@pytest.mark.parametrize("node", ["T4", "T2", "T1"])
+def test_ladder_recovery_time(node):
+    run, index = LADDER_RECOVERY[node]
+    time, _, deviations = ladder_case(run)
+    assert fit.recovery_time(run, time, deviations[index]) == pytest.approx(LADDER_TAU_S[node], rel=0.01)
 
 
-def test_ladder_node_of_each_gain(tmp_path):
-    values = fit.fit_ladder(folder_of(tmp_path, {}), 1.3)
-    for gain, node in LADDER_NODES.items():
-        assert values[f"LADDER_TAU_{node}_S"] == pytest.approx(LADDER_TAU_S[gain], rel=0.01)
-    assert values["SHORT_TAU_S"] == pytest.approx(SHORT_TAU_S, rel=0.05)
+@pytest.mark.parametrize("run, half, level", [("n2_20", "NMOS", 1.65), ("p2_20", "PMOS", 2.0)])
+def test_ladder_short_time(run, half, level):
+    time, _, deviations = ladder_case(run)
+    assert fit.short_time(run, time, deviations[0]) == pytest.approx(HALVES[half][0], rel=0.03)
 
 
-def test_ladder_wrong_reference_is_no_recovery():
-    # read against VREF 0.1 V off, the deviation never falls to 5% and is no decay
-    time, deviation = fit.ladder_deviation(CASES / "fit_ladder_g4.txt", 0.25, 1.2)
-    with pytest.raises(fit.FitError, match="does not decay|points of recovery"):
-        fit.recovery_time("g4", time, deviation)
+def test_ladder_fit(tmp_path):
+    values = fit.fit_ladder(folder_of(tmp_path, {}), 1.3, 3.3)
+    for node, tau in LADDER_TAU_S.items():
+        assert values[f"LADDER_TAU_{node}_S"] == pytest.approx(tau, rel=0.01)
+    assert values["LADDER_COUPLING"] == pytest.approx(LADDER_COUPLING, rel=0.01)
+    for half, (tau, level, threshold) in HALVES.items():
+        assert values[f"{half}_SHORT_TAU_S"] == pytest.approx(tau, rel=0.03)
+        assert values[f"{half}_SHORT_LEVEL_V"] == pytest.approx(level, abs=1e-6)
+        assert values[f"{half}_THRESHOLD_V"] == pytest.approx(threshold, abs=0.05)
+
+
+def test_ladder_halves_at_one_level_fail(tmp_path):
+    # Both NMOS runs at the same level and pull leave the threshold undetermined.
+    folder = folder_of(tmp_path, {})
+    shutil.copy(CASES / "fit_ladder_n2_20.txt", folder / "ladder_n2_26")
+    with pytest.raises(fit.FitError, match="NMOS halves"):
+        fit.fit_ladder(folder, 1.3, 3.3)
 
 
 def test_ladder_growing_deviation_fails():
-    time, deviation = fit.ladder_deviation(CASES / "fit_ladder_growing_g4.txt", 0.25, 1.3)
+    time, _, deviations = ladder_case("growing_n4_20")
     with pytest.raises(fit.FitError, match="does not decay"):
-        fit.recovery_time("g4", time, deviation)
+        fit.recovery_time("n4_20", time, deviations[1])
 
 
 def test_ladder_record_cut_before_the_release_fails(tmp_path):
-    path = tmp_path / "ladder_g2"
-    path.write_text("\n".join((CASES / "fit_ladder_g2.txt").read_text().splitlines()[:900]) + "\n")
-    time, deviation = fit.ladder_deviation(path, 0.5, 1.3)
+    path = tmp_path / "ladder_n2_20"
+    path.write_text("\n".join((CASES / "fit_ladder_n2_20.txt").read_text().splitlines()[:900]) + "\n")
+    time, _, deviations = fit.ladder_nodes(path, 1.3)
     with pytest.raises(fit.FitError, match="before the recovery"):
-        fit.recovery_time("g2", time, deviation)
+        fit.recovery_time("n2_20", time, deviations[0])
 
 
 @pytest.mark.parametrize("text, message", [
-    (" 1.0e-6 1.65 1.0e-6\n" * 20, "3 columns"),
-    (" 1.0e-6 1.65 1.0e-6 2.O\n" * 20, "not a number"),
+    (" 1.0e-6 1.65 1.0e-6 2.0 1.0e-6 1.65 1.0e-6 1.48 1.0e-6\n" * 20, "9 columns"),
+    (" 1.0e-6 1.65 1.0e-6 2.O 1.0e-6 1.65 1.0e-6 1.48 1.0e-6 1.39\n" * 20, "not a number"),
 ])
 def test_ladder_broken_record_fails(tmp_path, text, message):
-    path = tmp_path / "ladder_g2"
+    path = tmp_path / "ladder_n2_20"
     path.write_text(text)
     with pytest.raises(fit.FitError, match=message):
-        fit.read_record(path, 2)
+        fit.read_record(path, 5)
 
 
 def test_command_line_fails_without_ladder_record(tmp_path):
     folder = folder_of(tmp_path, {})
-    (folder / "ladder_g8").unlink()
+    (folder / "ladder_n8_20").unlink()
     svh = tmp_path / "fit.svh"
     result = run_fit(folder, svh)
     assert result.returncode == 1
-    assert "ladder_g8: no such file" in result.stderr
+    assert "ladder_n8_20: no such file" in result.stderr
     assert not svh.exists()

@@ -69,7 +69,7 @@ def parameters_of(text):
         match = PARAMETER.match(line)
         if match:
             values[match.group(2)] = float(match.group(3))
-    assert len(values) == 78, "case file does not hold every name of the fit package"
+    assert len(values) == 84, "case file does not hold every name of the fit package"
     return values
 
 
@@ -307,6 +307,31 @@ LADDER = """
 """
 
 
+def halves_text():
+    """The fast loop with the shorting patterns of gain 2 at gain 2, so that FB holds while
+    one half pulls t4."""
+    text = fast_loop_text()
+    for pattern in ("0111", "0100"):
+        text = with_value(text, f"CODE_GAIN_{pattern}", 2.0)
+    return text
+
+
+# Gain 2 with both G0 pins high (NMOS halves) or low (PMOS halves) for 5 ns, at two
+# output levels each, read 20 ns after the release.
+HALVES = "\n    code(1);" + "".join(f"""
+    vin = 1.3 + ({level} - 1.3) / 2;
+    hold(5e3);
+    show("{name}_before_v");
+    {pin} = 1'b{value};
+    hold(5);
+    {pin} = 1'b{1 - value};
+    hold(20);
+    show("{name}_after_v");
+    hold(5e3);
+    show("{name}_final_v");""" for name, pin, value, level in (
+    ("nmos_20", "g0b", 1, 2.0), ("nmos_26", "g0b", 1, 2.6), ("pmos_20", "g0", 0, 2.0), ("pmos_15", "g0", 0, 1.5)))
+
+
 KICK = """
     hold(1);
     show("power_up_v");
@@ -511,6 +536,9 @@ def runs(tmp_path_factory):
         "range": partial(run_bench, name="range", body=RANGE, fit_text=case_text("large")),
         "codes": partial(run_bench, name="codes", body=CODES, fit_text=fast_slew(case_text("large"))),
         "ladder": partial(run_bench, name="ladder", body=LADDER, fit_text=fast_loop_text()),
+        "coupled": partial(run_bench, name="ladder", body=LADDER,
+                           fit_text=with_value(fast_loop_text(), "LADDER_COUPLING", 0.5)),
+        "halves": partial(run_bench, name="halves", body=HALVES, fit_text=halves_text()),
         "unknown": partial(run_bench, name="unknown", body=UNKNOWN, fit_text=case_text("large")),
         "offsets": partial(run_bench, name="offsets", body=OFFSETS, fit_text=case_text("chop")),
         "kick": partial(run_bench, name="kick", body=KICK, fit_text=case_text("large")),
@@ -859,6 +887,48 @@ def test_ladder_node_recovers_after_a_short(runs):
         late = figures[f"g{gain}_late_v"] - final
         assert sign * early > 0.02
         assert late / early == pytest.approx(math.exp(-300e-9 / p[f"LADDER_TAU_{node}_S"]), rel=0.01)
+
+
+def test_ladder_coupling_moves_lower_nodes(runs):
+    # t4 pulled up toward FB carries t2 and t1 with it, so at gain 4 the tap now reads
+    # high and VOUT low after the release, where it read low without the coupling.
+    plain = figures_of(runs["ladder"])
+    coupled = figures_of(runs["coupled"])
+    assert plain["g4_early_v"] - plain["g4_after_v"] > 0.02
+    assert coupled["g4_early_v"] - coupled["g4_after_v"] < -0.02
+    assert coupled["g2_early_v"] == pytest.approx(plain["g2_early_v"], abs=1e-6)
+
+
+def pulled_t4(p, half, fb, steps):
+    """t4's deviation after a short of so many 1 ns steps, about VREF, by the model's law."""
+    deviation = 0.0
+    for _ in range(steps):
+        if half == "NMOS":
+            overdrive = 3.3 - VREF - (fb / 2 + deviation) - p["NMOS_THRESHOLD_V"]
+            reference = 3.3 - p["NMOS_SHORT_LEVEL_V"] - p["NMOS_THRESHOLD_V"]
+        else:
+            overdrive = VREF + fb - p["PMOS_THRESHOLD_V"]
+            reference = p["PMOS_SHORT_LEVEL_V"] - p["PMOS_THRESHOLD_V"]
+        pull = 1 - math.exp(-1e-9 * overdrive ** 2 / (p[f"{half}_SHORT_TAU_S"] * reference ** 2))
+        deviation += (fb / 2 - deviation) * pull
+    return deviation
+
+
+def test_short_halves_weaken_with_the_node_voltage(runs):
+    figures = figures_of(runs["halves"])
+    p = parameters_of(halves_text())
+    moved = {}
+    for name, half, level in (("nmos_20", "NMOS", 2.0), ("nmos_26", "NMOS", 2.6),
+                              ("pmos_20", "PMOS", 2.0), ("pmos_15", "PMOS", 1.5)):
+        assert figures[f"{name}_before_v"] == pytest.approx(level, abs=1e-4)
+        final = figures[f"{name}_final_v"]
+        expected = -2 * pulled_t4(p, half, level - VREF, 5) * math.exp(-20e-9 / p["LADDER_TAU_T4_S"])
+        moved[name] = (figures[f"{name}_after_v"] - final) / (level - VREF)
+        assert figures[f"{name}_after_v"] - final == pytest.approx(expected, rel=0.03)
+    # as a share of the pull's full reach, the NMOS halves weaken toward VDD and the
+    # PMOS halves toward VSS
+    assert moved["nmos_26"] > moved["nmos_20"]
+    assert moved["pmos_15"] > moved["pmos_20"]
 
 
 def test_kick_in_both_directions(runs):

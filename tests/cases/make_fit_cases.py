@@ -18,15 +18,23 @@ INPUT_R_OHM = 20e3
 INPUT_C_F = 1.6e-12
 
 # LADDER RECORDS
-# The tap's deviation from its share of FB: none before the short at 1 us, an approach
-# to PULL with SHORT_TAU_S from the short's mid edge, and a decay with the node's own
-# time constant from the release's mid edge at 2 us. FB holds 2.0 V.
-LADDER_TIME = np.arange(0, 6e-6 + 1e-12, 2e-9)
-LADDER_FB_V = 2.0
-LADDER_PULL = {2: 0.15, 4: -0.04, 8: 0.06}
-LADDER_TAU_S = {2: 0.3e-6, 4: 0.4e-6, 8: 0.5e-6}
-LADDER_RATIO = {2: 0.5, 4: 0.25, 8: 0.125}
-SHORT_TAU_S = 15e-9
+# Deviations from the shares of FB: none before the short at 1 us; t4 approaches PULL
+# with the half's time constant from the short's mid edge, and t2 and t1 follow it by
+# COUPLING; from the release's mid edge at 2 us each node decays with its own time
+# constant. The half's time constant goes as 1 / overdrive^2 about the 2.0 V run.
+LADDER_TIME = np.arange(0, 4e-6 + 1e-12, 2e-9)
+LADDER_VDD_V = 3.3
+LADDER_RUNS = {  # run: gain, VOUT, half
+    "n2_20": (2, 2.0, "n"), "n2_26": (2, 2.6, "n"), "p2_20": (2, 2.0, "p"), "p2_15": (2, 1.5, "p"),
+    "n4_20": (4, 2.0, "n"), "n8_20": (8, 2.0, "n")}
+LADDER_PULL = 0.3
+LADDER_COUPLING = 0.35
+LADDER_TAU_S = {"t4": 0.3e-6, "t2": 0.4e-6, "t1": 0.5e-6}
+LADDER_RECOVERY = {2: "t4", 4: "t2", 8: "t1"}
+NMOS_THRESHOLD_V = 0.9
+PMOS_THRESHOLD_V = 0.5
+NMOS_SHORT_TAU_S = 15e-9
+PMOS_SHORT_TAU_S = 20e-9
 SOURCE_OHM = 10e3
 
 # CLOSED LOOPS
@@ -75,7 +83,7 @@ def closed_loop(freq, forward, gain):
 
 def figures():
     admo, fb_gain = PAIR["q07"][0], FEEDBACK[8][0]
-    values = {"dc_vref_v": DC_VREF_V}
+    values = {"dc_vref_v": DC_VREF_V, "dc_vdd_v": LADDER_VDD_V}
     for polarity, sign in (("a", 1), ("b", -1)):
         out = DC_OUT_V[polarity]
         tap = fb_gain * (out + sign * BUFFER_OFFSET_V + BUFFER_RESIDUAL_V)
@@ -102,14 +110,30 @@ def write(name, body):
     (HERE / name).write_text("\n".join([TITLE] + body) + "\n")
 
 
-def ladder_lines(gain, tau_s):
+def short_tau(vout, half):
+    if half == "n":
+        low, reference = DC_VREF_V + 0.5 * (vout - DC_VREF_V), DC_VREF_V + 0.5 * (2.0 - DC_VREF_V)
+        return NMOS_SHORT_TAU_S * ((LADDER_VDD_V - reference - NMOS_THRESHOLD_V)
+                                   / (LADDER_VDD_V - low - NMOS_THRESHOLD_V)) ** 2
+    return PMOS_SHORT_TAU_S * ((2.0 - PMOS_THRESHOLD_V) / (vout - PMOS_THRESHOLD_V)) ** 2
+
+
+def ladder_lines(gain, vout, half, growing=False):
     on = np.clip(LADDER_TIME - 1.01e-6, 0, None)
-    deviation = LADDER_PULL[gain] * (1 - np.exp(-on / SHORT_TAU_S))
+    t4 = LADDER_PULL * (1 - np.exp(-on / short_tau(vout, half)))
     released = LADDER_TIME > 2.01e-6
-    at_release = LADDER_PULL[gain] * (1 - np.exp(-1e-6 / SHORT_TAU_S))
-    deviation[released] = at_release * np.exp(-(LADDER_TIME[released] - 2.01e-6) / tau_s)
-    tap = DC_VREF_V + LADDER_RATIO[gain] * (LADDER_FB_V - DC_VREF_V) + deviation
-    return [f" {t: .10e}  {v: .10e}  {t: .10e}  {LADDER_FB_V: .10e}" for t, v in zip(LADDER_TIME, tap)]
+    after = LADDER_TIME[released] - 2.01e-6
+    at_release = t4[np.searchsorted(LADDER_TIME, 2.01e-6) - 1]
+    deviations = {"t4": t4, "t2": LADDER_COUPLING * t4, "t1": LADDER_COUPLING * t4}
+    for node, ratio in (("t4", 1.0), ("t2", LADDER_COUPLING), ("t1", LADDER_COUPLING)):
+        tau = LADDER_TAU_S[node] * (-1 if growing else 1)
+        deviations[node][released] = ratio * at_release * np.exp(-after / tau)
+    fb = np.full_like(LADDER_TIME, vout)
+    share = {"t4": 0.5, "t2": 0.25, "t1": 0.125}
+    nodes = [DC_VREF_V + share[node] * (vout - DC_VREF_V) + deviations[node] for node in ("t4", "t2", "t1")]
+    tap = nodes[{2: 0, 4: 1, 8: 2}[gain]]
+    columns = [tap, fb, *nodes]
+    return ["".join(f" {t: .10e}  {v[i]: .10e} " for v in columns) for i, t in enumerate(LADDER_TIME)]
 
 
 def main():
@@ -145,9 +169,9 @@ def main():
     write("fit_input_pin.txt", lines(FREQUENCY, one_pole(FREQUENCY, tau_pin)))
     write("fit_input_source.txt", lines(FREQUENCY, one_pole(FREQUENCY, tau_source)))
     write("fit_input_source_fast.txt", lines(FREQUENCY, one_pole(FREQUENCY, 0.8 * tau_pin)))
-    for gain, tau_s in LADDER_TAU_S.items():
-        write(f"fit_ladder_g{gain}.txt", ladder_lines(gain, tau_s))
-    write("fit_ladder_growing_g4.txt", ladder_lines(4, -LADDER_TAU_S[4]))
+    for run, (gain, vout, half) in LADDER_RUNS.items():
+        write(f"fit_ladder_{run}.txt", ladder_lines(gain, vout, half))
+    write("fit_ladder_growing_n4_20.txt", ladder_lines(4, 2.0, "n", growing=True))
 
     # FIGURES
     good = figures()

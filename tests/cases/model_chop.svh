@@ -85,7 +85,13 @@ package artpga_fit;
   localparam real LADDER_TAU_T4_S = 3.00000e-07;
   localparam real LADDER_TAU_T2_S = 4.00000e-07;
   localparam real LADDER_TAU_T1_S = 5.00000e-07;
-  localparam real SHORT_TAU_S = 1.50000e-08;
+  localparam real LADDER_COUPLING = 0.00000e+00;
+  localparam real NMOS_SHORT_TAU_S = 1.50000e-08;
+  localparam real NMOS_SHORT_LEVEL_V = 1.65000e+00;
+  localparam real NMOS_THRESHOLD_V = 9.00000e-01;
+  localparam real PMOS_SHORT_TAU_S = 2.00000e-08;
+  localparam real PMOS_SHORT_LEVEL_V = 2.00000e+00;
+  localparam real PMOS_THRESHOLD_V = 5.00000e-01;
 
   // CHOPPER
   localparam real OTA_OFFSET_NOMINAL_V = 2.00000e-03;

@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: sim check test signoff pending bench crossing op plots setup clean gds \
-	model-fit model-step model-sweep datasheet
+	model-fit model-step model-sweep model-chop model-compare datasheet
 
 # function bench at one corner, printing the settled gains
 sim: gds
@@ -53,6 +53,7 @@ plots: setup gds
 	$(SIGNOFF) sim signoff/artpga.toml function --corner tt
 	$(SIGNOFF) sim signoff/artpga.toml loop --corner tt
 	$(MAKE) model-sweep CORNER=tt
+	$(MAKE) model-compare CORNER=tt
 	$(PY) doc/plot_curves.py
 	$(PY) doc/plot_layout.py
 
@@ -69,6 +70,17 @@ model-step: model-fit
 	iverilog -g2012 -I $(FIT) -I model -o $(RECORDS)/step.vvp model/artpga_model.sv model/step.sv
 	vvp -n $(RECORDS)/step.vvp +out=$(RECORDS)/step_$(CORNER).csv > $(RECORDS)/step_$(CORNER).txt
 	cat $(RECORDS)/step_$(CORNER).txt
+
+# Clocked chopping with the OTA's and the buffer's offsets drawn from a normal spread of
+# CHOP_SIGMA_MV each: one third of the three-sigma offset at gain 8, tt, 40 samples.
+CHOP_SIGMA_MV ?= 1.65
+CHOP_SAMPLES ?= 8
+model-chop: model-fit
+	tclsh model/chop_record.tcl $(FIT) $(RECORDS)/chop_$(CORNER) $(CHOP_SAMPLES) $(CHOP_SIGMA_MV) 1
+
+# the model against the transistors' steps and gain changes at one corner
+model-compare: setup gds
+	$(SIGNOFF) sim signoff/artpga.toml model_step --corner $(CORNER)
 
 model-sweep: model-fit
 	mkdir -p $(RECORDS)

@@ -88,6 +88,35 @@ def plot_closed_loop(out):
     figure.savefig(out, dpi=100)
 
 
+def plot_model_steps(out):
+    """The transistors' output steps at each gain beside the model's, from the model_step bench."""
+    folder = RUNS / "artpga.sim.model_step/spec/model_step/tt"
+    figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.4), sharex=True, sharey=True)
+    for axis, gain in zip(axes.flat, (1, 2, 4, 8)):
+        transistors = folder / f"step_g{gain}"
+        model = folder / f"model_step_g{gain}.csv"
+        for path in (transistors, model):
+            if not path.is_file():
+                sys.exit(f"missing run output {path}: run `make model-compare`")
+        spice = np.loadtxt(transistors)
+        replay = np.genfromtxt(model, delimiter=",", skip_header=1)
+        if spice.ndim != 2 or replay.ndim != 2 or len(spice) < 10 or len(replay) < 10:
+            sys.exit(f"unexpected content in {transistors} or {model}")
+        for data, label, style in ((spice, "extracted", "-"), (replay, "model", "--")):
+            keep = (data[:, 0] > 1e-6) & (data[:, 0] < 42e-6)
+            axis.plot(data[keep, 0] * 1e6, data[keep, 1], style, label=label)
+        axis.set_title(f"G={gain}", fontsize=8)
+        axis.grid(alpha=0.3)
+    for axis in axes[1]:
+        axis.set_xlabel("time (us)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("VOUT (V)")
+    axes[0][0].legend(fontsize=7)
+    figure.suptitle("VOUT from 1.35 to 2.55 V and back through 10 kOhm, tt (model_step bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def wrdata(path):
     """Reads a wrdata file of one complex vector: frequency, real, imaginary."""
     if not path.is_file():
@@ -102,3 +131,4 @@ if __name__ == "__main__":
     plot_function(ROOT / "doc" / "function_tt.png")
     plot_loop(ROOT / "doc" / "loop_tt.png")
     plot_closed_loop(ROOT / "doc" / "closed_loop_tt.png")
+    plot_model_steps(ROOT / "doc" / "model_steps_tt.png")

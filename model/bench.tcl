@@ -49,7 +49,8 @@ proc simulate {name title bodies} {
         puts -nonewline $handle $body
     }
     close $handle
-    set output [run $name.log ngspice -b $deck]
+    # Line-buffered, so that a model's warning on stderr never lands inside a printed figure
+    set output [run $name.log stdbuf -oL ngspice -b $deck]
     if {[regexp -line {^Error|^.*[Ee]rror:|simulation\(s\) aborted|[Tt]imestep too small} $output line]} {
         fail "ngspice reported an error ($line), see $name.log"
     }
@@ -86,7 +87,7 @@ set python [file join $root build venv bin python]
 if {![file executable $python]} {
     fail "missing $python (make setup)"
 }
-foreach tool {ngspice iverilog vvp} {
+foreach tool {ngspice stdbuf iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
         fail "missing tool $tool"
     }

@@ -49,8 +49,8 @@ CLOSED_LOOP_LIMIT = 0.03
 # LADDER RECORDS
 # At gain 2 both first-level halves of one kind are turned on from 1 us for 1 us
 # (model/ladder.sp), which shorts top to t4 and t2 to t1: the NMOS halves at VOUT 2.0
-# and 2.6 V, where they weaken, the PMOS halves at 2.0 and 1.5 V. A half's pull on t4
-# is read as the time to 63% of its peak, and its strength against the node voltage
+# and 2.6 V, where they weaken, the PMOS halves at 2.0 and 1.5 V. A half's strength is
+# the share of t4's way to FB taken 30 ns after the mid edge, and its threshold comes
 # from the two levels. Gains 4 and 8 give the recovery of t2 and t1, each fitted from
 # 50 ns after the release until its deviation falls to 5%.
 LADDER_RUNS = ("n2_20", "n2_26", "p2_20", "p2_15", "n4_20", "n8_20")
@@ -60,6 +60,7 @@ LADDER_RELEASE_S = 2e-6
 LADDER_EDGE_S = 20e-9
 LADDER_SETTLE_S = 50e-9
 LADDER_PEAK_S = 300e-9
+LADDER_PULL_S = 30e-9
 LADDER_FLOOR = 0.05
 
 CODE_PATTERNS = ("0000", "0001", "0010", "0011", "0100", "0111",
@@ -580,35 +581,31 @@ def recovery_time(label, time, deviation):
     return -1 / slope
 
 
-def short_time(label, time, deviation):
-    """Time constant of the pull on the node once the short is on, from 63% of its peak."""
+def short_strength(label, time, deviation, reach):
+    """Rate of the pull on t4, 1 / time constant, from the share of its reach taken
+    LADDER_PULL_S after the short's mid edge; 0 where the half does not move it."""
     start = LADDER_SHORT_S + LADDER_EDGE_S / 2
-    during = (time >= LADDER_SHORT_S) & (time <= LADDER_SHORT_S + LADDER_PEAK_S)
-    if np.count_nonzero(during) < MIN_POINTS:
-        raise FitError(f"{label}: {np.count_nonzero(during)} points after the short begins")
-    magnitude = np.abs(deviation[during])
-    level = (1 - math.exp(-1)) * np.max(magnitude)
-    reached = np.nonzero(magnitude >= level)[0][0]
-    if reached == 0:
-        raise FitError(f"{label}: the node has moved before the short begins")
-    before, after = time[during][reached - 1], time[during][reached]
-    crossing = before + (after - before) * (level - magnitude[reached - 1]) / (magnitude[reached] - magnitude[reached - 1])
-    tau = crossing - start
-    if not tau > 0:
-        raise FitError(f"{label}: the node moves before the short begins")
-    return tau
+    if time[0] > start or time[-1] < start + LADDER_PULL_S:
+        raise FitError(f"{label}: record misses the short")
+    if np.any(np.abs(deviation[time < LADDER_SHORT_S]) > 0.05 * abs(reach)):
+        raise FitError(f"{label}: t4 moves before the short begins")
+    share = np.interp(start + LADDER_PULL_S, time, deviation) / reach
+    if share >= 1 - 1e-3:
+        raise FitError(f"{label}: t4 reaches FB within {LADDER_PULL_S * 1e9:.0f} ns, too fast to read")
+    return max(0.0, -math.log(1 - share) / LADDER_PULL_S) if share > 0 else 0.0
 
 
-def threshold(label, taus, overdrive_of):
-    """Threshold at which a half stops conducting, from its pull at two node voltages.
+def threshold(label, strengths, levels, vdd, nmos):
+    """Threshold of a half from its strength at two node voltages.
 
-    The pull's time constant goes as 1 / overdrive^2, and overdrive_of(threshold, k)
-    gives the overdrive of run k, so the ratio of the two time constants fixes it."""
-    ratio = math.sqrt(taus[0] / taus[1])
-    try:
-        return brentq(lambda vt: overdrive_of(vt, 1) - ratio * overdrive_of(vt, 0), -3.0, 3.0, xtol=1e-6)
-    except ValueError:
-        raise FitError(f"{label}: pulls of {taus[0] * 1e9:.3g} and {taus[1] * 1e9:.3g} ns give no threshold") from None
+    The pull's rate goes as overdrive^2, so its root is a straight line in the node
+    voltage that reaches zero at the threshold: VDD less the threshold for the NMOS
+    halves, whose gates sit at VDD, and the threshold itself for the PMOS halves."""
+    roots = [math.sqrt(strength) for strength in strengths]
+    if roots[0] <= roots[1]:
+        raise FitError(f"{label}: the pull at {levels[1]:.3g} V is not weaker than at {levels[0]:.3g} V")
+    crossing = levels[0] + roots[0] * (levels[1] - levels[0]) / (roots[0] - roots[1])
+    return vdd - crossing if nmos else crossing
 
 
 def fit_ladder(folder, vref, vdd):
@@ -629,25 +626,19 @@ def fit_ladder(folder, vref, vdd):
         raise FitError(f"ladder_n2_20: coupling {values['LADDER_COUPLING']:.3g} from t4 is outside 0 to 1")
 
     # NMOS halves by t4, the lower node, PMOS halves by FB, the upper one
-    for half, low, high, node_of in (("NMOS", "n2_20", "n2_26", lambda fb, t4: t4),
-                                      ("PMOS", "p2_20", "p2_15", lambda fb, t4: fb)):
-        taus, levels = [], []
-        for run in (low, high):
+    for half, runs_of_half in (("NMOS", ("n2_20", "n2_26")), ("PMOS", ("p2_20", "p2_15"))):
+        strengths, levels = [], []
+        for run in runs_of_half:
             time, fb, (t4, _, _) = runs[run]
-            taus.append(short_time(f"ladder_{run}", time, t4))
             before = np.searchsorted(time, LADDER_SHORT_S) - 1
-            levels.append(float(node_of(fb[before], t4[before] + vref + 0.5 * (fb[before] - vref))))
-        if half == "NMOS":
-            vt = threshold("NMOS halves", taus, lambda vt, k: vdd - levels[k] - vt)
-            if not 0 < vt < vdd - max(levels):
-                raise FitError(f"NMOS halves: threshold {vt:.3g} V leaves no overdrive at {max(levels):.3g} V")
-        else:
-            vt = threshold("PMOS halves", taus, lambda vt, k: levels[k] - vt)
-            if not 0 < vt < min(levels):
-                raise FitError(f"PMOS halves: threshold {vt:.3g} V leaves no overdrive at {min(levels):.3g} V")
-        values[f"{half}_SHORT_TAU_S"] = taus[0]
+            reach = 0.5 * (fb[before] - vref)
+            strengths.append(short_strength(f"ladder_{run}", time, t4, reach))
+            levels.append(float(vref + reach if half == "NMOS" else fb[before]))
+        if strengths[0] <= 0:
+            raise FitError(f"{half} halves: no pull at {levels[0]:.3g} V")
+        values[f"{half}_SHORT_TAU_S"] = 1 / strengths[0]
         values[f"{half}_SHORT_LEVEL_V"] = levels[0]
-        values[f"{half}_THRESHOLD_V"] = vt
+        values[f"{half}_THRESHOLD_V"] = threshold(f"{half} halves", strengths, levels, vdd, half == "NMOS")
     return values
 
 

@@ -635,10 +635,30 @@ def test_ladder_recovery_time(node):
     assert fit.recovery_time(run, time, deviations[index]) == pytest.approx(LADDER_TAU_S[node], rel=0.01)
 
 
-@pytest.mark.parametrize("run, half, level", [("n2_20", "NMOS", 1.65), ("p2_20", "PMOS", 2.0)])
-def test_ladder_short_time(run, half, level):
-    time, _, deviations = ladder_case(run)
-    assert fit.short_time(run, time, deviations[0]) == pytest.approx(HALVES[half][0], rel=0.03)
+@pytest.mark.parametrize("run, half", [("n2_20", "NMOS"), ("p2_20", "PMOS")])
+def test_ladder_short_strength(run, half):
+    time, fb, deviations = ladder_case(run)
+    reach = 0.5 * (fb[0] - 1.3)
+    assert 1 / fit.short_strength(run, time, deviations[0], reach) == pytest.approx(HALVES[half][0], rel=0.01)
+
+
+@pytest.mark.parametrize("nmos, levels, threshold", [(True, (1.65, 1.95), 0.9), (False, (2.0, 1.5), 0.5)])
+def test_ladder_threshold_in_both_kinds(nmos, levels, threshold):
+    def strength(level):
+        overdrive = 3.3 - level - threshold if nmos else level - threshold
+        return 2e7 * overdrive ** 2
+    found = fit.threshold("half", [strength(level) for level in levels], list(levels), 3.3, nmos)
+    assert found == pytest.approx(threshold, abs=1e-9)
+
+
+def test_ladder_half_off_at_the_upper_level():
+    # no pull at the second level puts the threshold exactly there
+    assert fit.threshold("half", [4e7, 0.0], [1.65, 1.95], 3.3, True) == pytest.approx(3.3 - 1.95)
+
+
+def test_ladder_half_stronger_at_the_upper_level_fails():
+    with pytest.raises(fit.FitError, match="not weaker"):
+        fit.threshold("NMOS halves", [1e7, 4e7], [1.65, 1.95], 3.3, True)
 
 
 def test_ladder_fit(tmp_path):
@@ -647,9 +667,9 @@ def test_ladder_fit(tmp_path):
         assert values[f"LADDER_TAU_{node}_S"] == pytest.approx(tau, rel=0.01)
     assert values["LADDER_COUPLING"] == pytest.approx(LADDER_COUPLING, rel=0.01)
     for half, (tau, level, threshold) in HALVES.items():
-        assert values[f"{half}_SHORT_TAU_S"] == pytest.approx(tau, rel=0.03)
+        assert values[f"{half}_SHORT_TAU_S"] == pytest.approx(tau, rel=0.01)
         assert values[f"{half}_SHORT_LEVEL_V"] == pytest.approx(level, abs=1e-6)
-        assert values[f"{half}_THRESHOLD_V"] == pytest.approx(threshold, abs=0.05)
+        assert values[f"{half}_THRESHOLD_V"] == pytest.approx(threshold, abs=0.01)
 
 
 def test_ladder_halves_at_one_level_fail(tmp_path):

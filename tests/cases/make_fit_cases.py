@@ -18,7 +18,7 @@ INPUT_R_OHM = 20e3
 INPUT_C_F = 1.6e-12
 
 # LADDER RECORDS
-# Deviations from the shares of FB: none before the short at 1 us; t4 approaches PULL
+# Deviations from the shares of FB: none before the short at 1 us; t4 approaches FB
 # with the half's time constant from the short's mid edge, and t2 and t1 follow it by
 # COUPLING; from the release's mid edge at 2 us each node decays with its own time
 # constant. The half's time constant goes as 1 / overdrive^2 about the 2.0 V run.
@@ -27,7 +27,6 @@ LADDER_VDD_V = 3.3
 LADDER_RUNS = {  # run: gain, VOUT, half
     "n2_20": (2, 2.0, "n"), "n2_26": (2, 2.6, "n"), "p2_20": (2, 2.0, "p"), "p2_15": (2, 1.5, "p"),
     "n4_20": (4, 2.0, "n"), "n8_20": (8, 2.0, "n")}
-LADDER_PULL = 0.3
 LADDER_COUPLING = 0.35
 LADDER_TAU_S = {"t4": 0.3e-6, "t2": 0.4e-6, "t1": 0.5e-6}
 LADDER_RECOVERY = {2: "t4", 4: "t2", 8: "t1"}
@@ -120,7 +119,7 @@ def short_tau(vout, half):
 
 def ladder_lines(gain, vout, half, growing=False):
     on = np.clip(LADDER_TIME - 1.01e-6, 0, None)
-    t4 = LADDER_PULL * (1 - np.exp(-on / short_tau(vout, half)))
+    t4 = 0.5 * (vout - DC_VREF_V) * (1 - np.exp(-on / short_tau(vout, half)))
     released = LADDER_TIME > 2.01e-6
     after = LADDER_TIME[released] - 2.01e-6
     at_release = t4[np.searchsorted(LADDER_TIME, 2.01e-6) - 1]

@@ -83,7 +83,7 @@ def view(row, netlists, all_drawn):
         netlist = "extracted"
     if netlist not in ("schematic", "extracted"):
         raise TableError(f"row {row['name']}: unknown netlist {netlist!r}")
-    if row["figure"].split(".")[0] == "model":
+    if row["figure"].split(".")[0] in ("model", "model_step"):
         return "model" if row["figure"].endswith("_khz") else f"model against {netlist}"
     return netlist
 

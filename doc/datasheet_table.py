@@ -216,15 +216,32 @@ def bench_figures(folder):
     return figures
 
 
-def model_table(folder):
+MODEL_FIGURES = [("transistor_bw_g8_khz", "Gain-8 bandwidth, extracted transistors (kHz)"),
+                 ("model_bw_g8_khz", "Gain-8 bandwidth, model (kHz)"),
+                 ("bw_g8_error_pct", "Model against transistors (%)")]
+for _gain in GAINS:
+    MODEL_FIGURES.append((f"loop_ugf_g{_gain}_mhz", f"Loop crossover at gain {_gain}, fit (MHz)"))
+    MODEL_FIGURES.append((f"loop_pm_g{_gain}_deg", f"Loop phase margin at gain {_gain}, fit (deg)"))
+    MODEL_FIGURES.append((f"fit_form_g{_gain}", f"Open loop at gain {_gain}: 0 four real poles, 1 a pair"))
+MODEL_FIGURES += [("fit_residual_pct", "Largest RMS fit residual (%)"),
+                  ("input_pole_mhz", "Input pole seen from the VIN pin (MHz)"),
+                  ("slew_rise_v_per_us", "Slew rate rising (V/us)"),
+                  ("slew_fall_v_per_us", "Slew rate falling (V/us)"),
+                  ("ladder_tau_t4_us", "Recovery of t4 after a short (us)"),
+                  ("nmos_threshold_v", "Threshold of the tree's NMOS halves (V)"),
+                  ("pmos_threshold_v", "Threshold of the tree's PMOS halves (V)")]
+
+STEP_FIGURES = []
+for _group, _text in [(f"g{_gain}", f"gain {_gain}") for _gain in GAINS] + [("changes", "gain changes")]:
+    STEP_FIGURES.append((f"settle_{_group}_transistor_us", f"Worst case at {_text}: transistors (us)"))
+    STEP_FIGURES.append((f"settle_{_group}_model_us", f"Worst case at {_text}: model (us)"))
+    STEP_FIGURES.append((f"settle_error_{_group}_pct", f"Worst case at {_text}: model against transistors (%)"))
+STEP_FIGURES.append(("largest_difference_mv", "Largest difference of VOUT during a step or change (mV)"))
+STEP_FIGURES.append(("largest_late_difference_mv", "The same from 1 us after the step or change on (mV)"))
+
+
+def figure_table(folder, names, bench):
     figures = bench_figures(folder)
-    names = [("transistor_bw_g8_khz", "Gain-8 bandwidth, extracted transistors (kHz)"),
-             ("model_bw_g8_khz", "Gain-8 bandwidth, model (kHz)"),
-             ("bw_g8_error_pct", "Model against transistors (%)")]
-    for gain in GAINS:
-        names.append((f"loop_ugf_g{gain}_mhz", f"Loop crossover at gain {gain}, fit (MHz)"))
-        names.append((f"loop_pm_g{gain}_deg", f"Loop phase margin at gain {gain}, fit (deg)"))
-    names.append(("fit_residual_pct", "Largest RMS fit residual (%)"))
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -235,9 +252,17 @@ def model_table(folder):
         lines.append(f"   * - {text}")
         for corner in CORNERS:
             if name not in figures[corner]:
-                raise TableError(f"the model bench printed no {name} at {corner}")
+                raise TableError(f"the {bench} bench printed no {name} at {corner}")
             lines.append(f"     - {number(figures[corner][name])}")
     return lines
+
+
+def model_table(folder):
+    return figure_table(folder, MODEL_FIGURES, "model")
+
+
+def step_table(folder):
+    return figure_table(folder, STEP_FIGURES, "model_step")
 
 
 def main():
@@ -281,7 +306,16 @@ def main():
         "Figures printed by the model bench, which fits the model to the transistors at each",
         "corner (VOUT = 2.0 V) and runs it with sine tones in Icarus.",
         "",
-    ] + model_table(run / "spec" / "model")
+    ] + model_table(run / "spec" / "model") + [
+        "",
+        "Model settling against the transistors",
+        "--------------------------------------",
+        "",
+        "Settling to 1.3 mV printed by the model_step bench, which replays the transistors'",
+        "output steps through 10 kOhm and the twelve gain changes at both skews on the model",
+        "fitted at the same corner. Each group gives its case with the largest error.",
+        "",
+    ] + step_table(run / "spec" / "model_step")
     Path(arguments.out).write_text("\n".join(text) + "\n")
     print(f"wrote {arguments.out}")
     Path(arguments.headline).write_text("\n".join(stamp + lead) + "\n")

@@ -64,6 +64,7 @@ module artpga_model import artpga_fit::*; #(
 
   // SUPPLY, CHOPPER AND WARNINGS
   bit  pins_moved = 1'b1, chop_moved = 1'b1, supply_moved = 1'b1;
+  bit  chop_moved_terms = 1'b1;
   bit  supplied = 1'b0;
   bit  running = 1'b0;                       // gain, chopper and supply all known
   real top, bottom;                          // output range about VREF
@@ -71,10 +72,12 @@ module artpga_model import artpga_fit::*; #(
   bit  chop_known = 1'b0;
   real polarity = 0.0;                       // +1 in A, -1 in B, 0 before the first
   real next_polarity = 0.0;
-  real rail = 0.0;
+  real equal_shift = 0.0;                   // input-referred, while CHOP equals CHOPB
   real ota_term, buffer_term;
   bit  outside, input_outside, supply_outside, iref_outside;
   real not_a_number;
+  real vref_before;                          // VREF at the last step that ran
+  bit  referenced = 1'b0;
   integer k;
 
   // Each real pole is its one-pole section solved exactly over one step for an input
@@ -257,16 +260,16 @@ module artpga_model import artpga_fit::*; #(
   endtask
 
   // CHOPPER PINS
+  // Equal pins keep the last polarity and shift the input as the transistors' output
+  // moves while both sit at that level, so a dead time between the edges does not
+  // leave the output undefined.
   task automatic read_chop_pins(input logic [1:0] pattern);
     chop_pins = pattern;
-    rail = 0.0;
+    equal_shift = pattern === 2'b00 ? CHOP_LOW_SHIFT_V : pattern === 2'b11 ? CHOP_HIGH_SHIFT_V : 0.0;
     if ((pattern[1] ^ pattern[0]) === 1'b1)
       next_polarity = pattern[1] ? -1.0 : 1.0;
-    else if (pattern === 2'b00)
-      rail = CHOP_LOW_RAIL;
-    else if (pattern === 2'b11)
-      rail = CHOP_HIGH_RAIL;
-    chop_known = (pattern[1] ^ pattern[0]) === 1'b1 || rail != 0.0;
+    chop_known = ^pattern !== 1'bx;
+    chop_moved_terms = 1'b1;
   endtask
 
   // SHORTS THROUGH THE TREE
@@ -428,13 +431,35 @@ module artpga_model import artpga_fit::*; #(
         continue;
       end
 
-      // CHOPPER KICK
+      // REFERENCE MOVED
+      // The sections hold voltages about VREF, so a step of VREF would step VOUT. The
+      // states move by the opposite step instead, and the loop takes the change at the
+      // ladder's foot as the transistors do.
+      if (!referenced) begin
+        vref_before = vref;
+        referenced = 1'b1;
+      end
+      if (vref != vref_before) begin
+        for (k = 0; k < 7; k++) begin
+          out[k] -= vref - vref_before;
+          if (k > 0)
+            in[k] -= vref - vref_before;
+        end
+        pair_re -= vref - vref_before;
+        vref_before = vref;
+      end
+
+      // CHOPPER KICK AND OFFSETS
       if (next_polarity != polarity) begin
         if (polarity != 0.0)
           out[0] += next_polarity < 0.0 ? CHOP_KICK_AB_V : CHOP_KICK_BA_V;
         polarity = next_polarity;
-        ota_term = polarity * OTA_OFFSET_V + OTA_RESIDUAL_V;
+        chop_moved_terms = 1'b1;
+      end
+      if (chop_moved_terms) begin
+        ota_term = polarity * OTA_OFFSET_V + OTA_RESIDUAL_V + equal_shift;
         buffer_term = polarity * BUFFER_OFFSET_V + BUFFER_RESIDUAL_V;
+        chop_moved_terms = 1'b0;
       end
 
       // FREE PARTS
@@ -463,18 +488,12 @@ module artpga_model import artpga_fit::*; #(
       error = (out[6] + ota_term - back_free - back_slope * (forward_free + buffer_term)) * loop_scale;
 
       // SLEW AND RANGE OF THE FIRST SECTION
-      // With both chopper pins equal the loop is ignored and the section runs to a rail.
-      if (rail > 0.0)
-        linear = out[0] + RISE_PER_STEP;
-      else if (rail < 0.0)
-        linear = out[0] - FALL_PER_STEP;
-      else
-        linear = free[0] + share[0] * admo * error;
+      linear = free[0] + share[0] * admo * error;
 
       // The input pair's current saturates as tanh of its drive, so the first section
       // moves by the slew rate times tanh of the linear move over the slew rate.
       step_rate = linear > out[0] ? RISE_PER_STEP : FALL_PER_STEP;
-      first = rail != 0.0 ? linear : out[0] + step_rate * $tanh((linear - out[0]) / step_rate);
+      first = out[0] + step_rate * $tanh((linear - out[0]) / step_rate);
       if (first > top)
         first = top;
       if (first < bottom)
@@ -505,7 +524,7 @@ module artpga_model import artpga_fit::*; #(
 
       // A limited output leaves a different error, which becomes the section's input
       // so that the next step continues from it in the linear regime.
-      if (rail != 0.0 || first != linear || level != out[3])
+      if (first != linear || level != out[3])
         in[0] = admo * (out[6] + ota_term - fb_gain * out[5] - tap_node);
 
       // LADDER NODES

@@ -25,6 +25,9 @@ SKEWS = ("late", "early")
 # settling time reads as the whole window.
 SETTLED_SPAN_S = 2e-6
 
+# A user who samples VOUT at a fixed time after an edge sees the difference from then on.
+LATE_S = 1e-6
+
 
 class CompareError(Exception):
     pass
@@ -95,6 +98,11 @@ def largest_difference(transistor, model, start, stop, path=""):
     return float(np.max(np.abs(np.interp(inside, *model) - level)))
 
 
+def late_difference(transistor, model, start, stop, path=""):
+    """The largest difference from LATE_S after the event on."""
+    return largest_difference(transistor, model, start + LATE_S, stop, path)
+
+
 def compare_case(name, group, transistor, model, start, stop):
     settle_transistor = settling(*transistor, start, stop, name)
     settle_model = settling(*model, start, stop, name)
@@ -108,6 +116,7 @@ def compare_case(name, group, transistor, model, start, stop):
         "difference_us": (settle_model - settle_transistor) * 1e6,
         "error_pct": 100 * (settle_model - settle_transistor) / settle_transistor,
         "largest_difference_mv": 1e3 * largest_difference(transistor, model, start, stop, name),
+        "late_difference_mv": 1e3 * late_difference(transistor, model, start, stop, name),
     }
 
 
@@ -148,6 +157,7 @@ def report(results):
             f"settle_{group}_difference_us = {case['difference_us']:.4f}",
             f"settle_error_{group}_pct = {case['error_pct']:.2f}",
             f"difference_{group}_mv = {max(result['largest_difference_mv'] for result in members):.3f}",
+            f"difference_late_{group}_mv = {max(result['late_difference_mv'] for result in members):.3f}",
         ]
     case = worst(results)
     lines += [
@@ -156,12 +166,14 @@ def report(results):
         f"settle_model_us = {case['model_us']:.4f}",
         f"settle_error_pct = {case['error_pct']:.2f}",
         f"largest_difference_mv = {max(result['largest_difference_mv'] for result in results):.3f}",
+        f"largest_late_difference_mv = {max(result['late_difference_mv'] for result in results):.3f}",
     ]
     return lines
 
 
 def write_table(path, results):
-    columns = ["case", "transistor_us", "model_us", "difference_us", "error_pct", "largest_difference_mv"]
+    columns = ["case", "transistor_us", "model_us", "difference_us", "error_pct", "largest_difference_mv",
+               "late_difference_mv"]
     rows = [",".join(columns)]
     for result in results:
         rows.append(",".join([result["case"]] + [f"{result[column]:.4f}" for column in columns[1:]]))

@@ -70,9 +70,8 @@ DC_NAMES = ("dc_vref_v", "dc_vdd_v") + tuple(f"dc_{node}_{polarity}_v"
 FIGURE_NAMES = DC_NAMES + (
     "swing_top_v", "swing_bottom_v", "slew_rise_v_per_us", "slew_fall_v_per_us",
     *(f"code_gain_{pattern}" for pattern in CODE_PATTERNS),
-    "chop_kick_ab_v", "chop_kick_ba_v", "chop_low_rail", "chop_high_rail")
+    "chop_kick_ab_v", "chop_kick_ba_v", "chop_low_vout_v", "chop_high_vout_v")
 SWING_RANGE_V = (0.0, 1.5)
-RAILS = (-1.0, 0.0, 1.0)
 PACKAGE_SECTIONS = (
     ("OUTPUT RANGE AND SLEW", ("SWING_TOP_V", "SWING_BOTTOM_V", "SLEW_RISE_V_PER_US", "SLEW_FALL_V_PER_US")),
     ("GAIN PINS THAT DO NOT COMPLEMENT", tuple(f"CODE_GAIN_{pattern}" for pattern in CODE_PATTERNS)),
@@ -81,7 +80,7 @@ PACKAGE_SECTIONS = (
                 "PMOS_SHORT_TAU_S", "PMOS_SHORT_LEVEL_V", "PMOS_THRESHOLD_V")),
     ("CHOPPER", ("OTA_OFFSET_NOMINAL_V", "OTA_RESIDUAL_NOMINAL_V", "BUFFER_OFFSET_NOMINAL_V",
                  "BUFFER_RESIDUAL_NOMINAL_V", "CHOP_KICK_AB_V", "CHOP_KICK_BA_V",
-                 "CHOP_LOW_RAIL", "CHOP_HIGH_RAIL")),
+                 "CHOP_LOW_SHIFT_V", "CHOP_HIGH_SHIFT_V")),
 )
 
 GainFit = namedtuple("GainFit", "open_params feedback_params ugf margin residual bw_error peak_error")
@@ -512,16 +511,21 @@ def check_figures(figures):
     for pattern in CODE_PATTERNS:
         if not figures[f"code_gain_{pattern}"] > 0:
             raise FitError(f"code_gain_{pattern} = {figures[f'code_gain_{pattern}']:g} is not positive")
-    for name in ("chop_low_rail", "chop_high_rail"):
-        if figures[name] not in RAILS:
-            raise FitError(f"{name} = {figures[name]:g} is not -1, 0 or 1")
+    for name in ("chop_low_vout_v", "chop_high_vout_v"):
+        if not 0 <= figures[name] <= figures["dc_vdd_v"]:
+            raise FitError(f"{name} = {figures[name]:g} V is outside VSS to VDD")
 
 
 def large_signal(figures, admo, fb_gain):
     """Package values of the output range, gain pins and chopper, by package name."""
     check_figures(figures)
-    values = {name.upper(): figures[name] for name in FIGURE_NAMES if name not in DC_NAMES}
+    levels = ("chop_low_vout_v", "chop_high_vout_v")
+    values = {name.upper(): figures[name] for name in FIGURE_NAMES if name not in DC_NAMES + levels}
     values.update(chopper_offsets(figures, admo, fb_gain))
+
+    # Equal chopper pins move VOUT at gain 8 as an input-referred shift would.
+    for name, level in zip(("CHOP_LOW_SHIFT_V", "CHOP_HIGH_SHIFT_V"), levels):
+        values[name] = (figures[level] - figures["dc_vout_a_v"]) * fb_gain
     return values
 
 
@@ -754,6 +758,8 @@ def main(argv=None):
     residual = max([input_residual] + [result.residual for result in results.values()])
     print(f"fit_residual_pct = {100 * residual:.1f}")
     print(f"input_pole_mhz = {1 / (2 * math.pi * input_params[0] * input_params[1]) / 1e6:.3f}")
+    for name in ("slew_rise_v_per_us", "slew_fall_v_per_us", "swing_top_v", "swing_bottom_v"):
+        print(f"{name} = {large[name.upper()]:.4g}")
     print(f"ota_offset_uv = {1e6 * large['OTA_OFFSET_NOMINAL_V']:.1f}")
     print(f"buffer_offset_uv = {1e6 * large['BUFFER_OFFSET_NOMINAL_V']:.1f}")
     for node in ("T4", "T2", "T1"):

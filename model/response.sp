@@ -199,7 +199,7 @@ destroy all
 * CHOPPER AT GAIN 8
 * A to B at 2 us and back at 12 us, both pins low from 22 us and both high from 42 us,
 * each for 10 us. The kick is the largest excursion from the level that a polarity
-* change settles to. Equal pins count as a rail when VOUT ends within 0.1 V of its range.
+* change settles to, and each pair of equal pins gives the level VOUT ends at.
 alterparam gain = 8
 alterparam vstart = 2.0
 alterparam tstep = 1
@@ -227,23 +227,13 @@ foreach change 1 2
   set name = $change_names[$change]
   echo "chop_kick_{$name}_v = $&kick"
 end
-let top_limit = $high - $swing_top - 0.1
-let bottom_limit = $swing_bottom + 0.1
 set equal_names = ( low high )
 foreach equal 1 2
   let t1 = 32u + ($equal - 1) * 20u - 0.1u
   let level = -1
   meas tran level find v(vout) at=$&t1
-  let rail = 0
-  if level > top_limit
-    let rail = 1
-  end
-  if level < bottom_limit
-    let rail = -1
-  end
   set name = $equal_names[$equal]
   echo "chop_{$name}_vout_v = $&level"
-  echo "chop_{$name}_rail = $&rail"
 end
 .endc
 .end

@@ -189,3 +189,22 @@ def test_main_fails_on_a_missing_model_record(tmp_path, capsys):
     (tmp_path / "model_gain_change_early.csv").unlink()
     assert compare.main([str(tmp_path), "--model", str(tmp_path / "model_"), "--table", str(tmp_path / "t.csv")]) == 1
     assert "model_gain_change_early.csv: no such file" in capsys.readouterr().err
+
+
+def test_late_difference_sees_a_waveform_that_settles_on_time():
+    # Both reach the band at the same time, but the model runs 100 mV low at 1.5 us.
+    time = np.arange(0, 22e-6, 5e-9)
+    transistor = exponential(time, 2e-6, 1.35, 2.55, 0.5e-6)
+    bump = 0.1 * np.exp(-((time - 3.5e-6) / 0.3e-6) ** 2)
+    result = compare.compare_case("g1_rise", "g1", (time, transistor), (time, transistor - bump), 2e-6, 21.9e-6)
+    assert abs(result["error_pct"]) < 1
+    assert result["late_difference_mv"] == pytest.approx(100, rel=0.01)
+
+
+def test_late_difference_leaves_out_the_first_microsecond():
+    time = np.arange(0, 22e-6, 5e-9)
+    transistor = exponential(time, 2e-6, 1.35, 2.55, 0.5e-6)
+    model = exponential(time, 2.05e-6, 1.35, 2.55, 0.5e-6)
+    result = compare.compare_case("g1_rise", "g1", (time, transistor), (time, model), 2e-6, 21.9e-6)
+    assert result["largest_difference_mv"] > 100
+    assert result["late_difference_mv"] < 0.2 * result["largest_difference_mv"]

@@ -185,3 +185,28 @@ def test_provenance_reads_the_verdict(tmp_path):
     verdict, tree = table.provenance(tmp_path)
     assert verdict == "SIGNOFF OPEN"
     assert tree.startswith("commit ")
+
+
+def test_step_table_takes_each_corner(tmp_path):
+    for index, corner in enumerate(table.CORNERS):
+        folder = tmp_path / corner
+        folder.mkdir()
+        lines = [f"{name} = {index + 0.5}" for name, _ in table.STEP_FIGURES]
+        (folder / "command.log").write_text("\n".join(["# worst case g8_g4_early"] + lines) + "\n")
+    lines = table.step_table(tmp_path)
+    start = lines.index("   * - Worst case at gain changes: model against transistors (%)")
+    assert lines[start + 1:start + 6] == [f"     - {index + 0.5:.4g}" for index in range(5)]
+
+
+def test_step_table_without_figure_fails(tmp_path):
+    for corner in table.CORNERS:
+        folder = tmp_path / corner
+        folder.mkdir()
+        (folder / "command.log").write_text("settle_error_pct = 12.0\n")
+    with pytest.raises(table.TableError, match="model_step bench printed no settle_g1_transistor_us"):
+        table.step_table(tmp_path)
+
+
+def test_model_step_row_is_model_against_extracted():
+    row = {"name": "model_settle", "figure": "model_step.settle_error_pct"}
+    assert table.view(row, ["configured"], True) == "model against extracted"

@@ -365,7 +365,9 @@ def test_figures_passed_through():
     assert (values["SWING_TOP_V"], values["SWING_BOTTOM_V"]) == (0.21, 0.17)
     assert (values["SLEW_RISE_V_PER_US"], values["SLEW_FALL_V_PER_US"]) == (3.4, 2.9)
     assert (values["CHOP_KICK_AB_V"], values["CHOP_KICK_BA_V"]) == (0.012, -0.007)
-    assert (values["CHOP_LOW_RAIL"], values["CHOP_HIGH_RAIL"]) == (1, -1)
+    # the output shifts of equal pins, referred to the input through the gain-8 feedback
+    assert values["CHOP_LOW_SHIFT_V"] == pytest.approx((1.7 - 2.0002) * FEEDBACK[8][0], rel=1e-9)
+    assert values["CHOP_HIGH_SHIFT_V"] == pytest.approx((2.01 - 2.0002) * FEEDBACK[8][0], rel=1e-9)
     names = [name for heading, group in fit.PACKAGE_SECTIONS for name in group if heading != "LADDER"]
     assert sorted(values) == sorted(names)
 
@@ -394,8 +396,8 @@ def test_figures_refuse_name_given_twice(tmp_path):
     ("swing_top_v", 1.6, "outside"),
     ("swing_bottom_v", -0.01, "outside"),
     ("code_gain_1011", 0.0, "not positive"),
-    ("chop_low_rail", 0.5, "not -1, 0 or 1"),
-    ("chop_high_rail", 2.0, "not -1, 0 or 1"),
+    ("chop_low_vout_v", -0.2, "outside VSS to VDD"),
+    ("chop_high_vout_v", 3.5, "outside VSS to VDD"),
 ])
 def test_figures_refuse_implausible_value(name, value, message):
     figures = figures_case("figures")
@@ -470,7 +472,7 @@ def package_names():
               "NMOS_SHORT_TAU_S", "NMOS_SHORT_LEVEL_V", "NMOS_THRESHOLD_V",
               "PMOS_SHORT_TAU_S", "PMOS_SHORT_LEVEL_V", "PMOS_THRESHOLD_V"]
     names += ["OTA_OFFSET_NOMINAL_V", "OTA_RESIDUAL_NOMINAL_V", "BUFFER_OFFSET_NOMINAL_V",
-              "BUFFER_RESIDUAL_NOMINAL_V", "CHOP_KICK_AB_V", "CHOP_KICK_BA_V", "CHOP_LOW_RAIL", "CHOP_HIGH_RAIL"]
+              "BUFFER_RESIDUAL_NOMINAL_V", "CHOP_KICK_AB_V", "CHOP_KICK_BA_V", "CHOP_LOW_SHIFT_V", "CHOP_HIGH_SHIFT_V"]
     return names
 
 
@@ -490,7 +492,9 @@ def test_command_line(tmp_path):
     for gain in GAINS:
         names += [f"loop_ugf_g{gain}_mhz", f"loop_pm_g{gain}_deg", f"fit_form_g{gain}",
                   f"closed_bw_error_g{gain}_pct", f"closed_peak_error_g{gain}_pct"]
-    assert list(figures) == names + ["fit_residual_pct", "input_pole_mhz", "ota_offset_uv", "buffer_offset_uv",
+    assert list(figures) == names + ["fit_residual_pct", "input_pole_mhz", "slew_rise_v_per_us",
+                                     "slew_fall_v_per_us", "swing_top_v", "swing_bottom_v",
+                                     "ota_offset_uv", "buffer_offset_uv",
                                      "ladder_tau_t4_us", "ladder_tau_t2_us", "ladder_tau_t1_us", "ladder_coupling",
                                      "nmos_short_tau_ns", "nmos_threshold_v", "pmos_short_tau_ns", "pmos_threshold_v"]
     for gain in GAINS:
@@ -535,7 +539,7 @@ def test_command_line(tmp_path):
     assert values["BUFFER_OFFSET_NOMINAL_V"] == pytest.approx(BUFFER_OFFSET, rel=1e-4)
     assert values["BUFFER_RESIDUAL_NOMINAL_V"] == pytest.approx(BUFFER_RESIDUAL, rel=1e-4)
     assert values["CODE_GAIN_0111"] == 1.875
-    assert (values["CHOP_LOW_RAIL"], values["CHOP_HIGH_RAIL"]) == (1, -1)
+    assert values["CHOP_LOW_SHIFT_V"] == pytest.approx((1.7 - 2.0002) * FEEDBACK[8][0], rel=1e-5)
 
 
 def test_command_line_source_resistance(tmp_path):

@@ -350,30 +350,56 @@ KICK = """
     show("a_again_v");
 """
 
-RAILS = """
+EQUAL = """
     vin = 1.3875;
     hold(20e3);
     show("start_v");
     {chop, chopb} = 2'b00;
-    hold(100);
-    show("low_100_v");
-    hold(300);
-    show("low_400_v");
-    hold(3e3);
-    show("low_end_v");
+    hold(20e3);
+    show("low_v");
     {chop, chopb} = 2'b01;
-    hold(5e3);
+    hold(20e3);
     show("low_back_v");
     {chop, chopb} = 2'b11;
-    hold(100);
-    show("high_100_v");
-    hold(300);
-    show("high_400_v");
-    hold(3e3);
-    show("high_end_v");
+    hold(20e3);
+    show("high_v");
     {chop, chopb} = 2'b01;
-    hold(5e3);
+    hold(20e3);
     show("high_back_v");
+"""
+
+REFERENCE = """
+    vin = 1.3875;
+    hold(20e3);
+    show("before_v");
+    vref = 1.31;
+    hold(20);
+    show("after_20_v");
+    hold(30e3);
+    show("final_v");
+"""
+
+# CHOP clocked at gain 8 for 40 edges, the complement either with the true pin or
+# DEAD ns after it, so that both pins sit equal for that long at every edge.
+DEAD = """
+    vin = 1.3875;
+    hold(20e3);
+    repeat (40) begin
+      {chop, chopb} = {~chop, chop};
+      watch(12.5e3);
+    end
+    show("simultaneous_v");
+    {chop, chopb} = 2'b01;
+    hold(20e3);
+    repeat (40) begin
+      chop = ~chop;
+      watch(2);
+      if (highest != highest || lowest != lowest)
+        $display("undefined_output = 1");
+      chopb = ~chop;
+      watch(12.5e3 - 2);
+    end
+    show("dead_v");
 """
 
 # pin or input, unknown value, value to return to
@@ -407,10 +433,6 @@ UNKNOWN = "\n    vin = 1.3875;\n    hold(20e3);\n    show(\"before_v\");" + "".j
     show("{unknown_name(pin, value)}_after_v");""" for pin, value, back in ALIVE)
 
 
-def rails_text(low, high):
-    return with_value(with_value(case_text("large"), "CHOP_LOW_RAIL", low), "CHOP_HIGH_RAIL", high)
-
-
 def chop_run(folder, parameters):
     return simulate(folder, "chop", case_text("chop"), step_ns=10.0, parameters=parameters)
 
@@ -423,7 +445,6 @@ def source_run(folder, ohms):
 
 
 CHOP_OFFSETS = {"OTA_OFFSET_V": 1.5e-3, "BUFFER_OFFSET_V": -4e-3}
-RAIL_CASES = [(1.0, -1.0), (-1.0, 0.0), (0.0, 1.0)]
 
 
 # CLOSED FORMS
@@ -543,9 +564,9 @@ def runs(tmp_path_factory):
         "offsets": partial(run_bench, name="offsets", body=OFFSETS, fit_text=case_text("chop")),
         "kick": partial(run_bench, name="kick", body=KICK, fit_text=case_text("large")),
     }
-    for low, high in RAIL_CASES:
-        jobs[f"rails_{low:+.0f}_{high:+.0f}"] = partial(run_bench, name="rails", body=RAILS,
-                                                        fit_text=rails_text(low, high))
+    jobs["equal"] = partial(run_bench, name="equal", body=EQUAL, fit_text=case_text("large"))
+    jobs["dead"] = partial(run_bench, name="dead", body=DEAD, fit_text=case_text("large"))
+    jobs["reference"] = partial(run_bench, name="reference", body=REFERENCE, fit_text=case_text("feedback"))
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(job, tmp_path_factory.mktemp(name)) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
@@ -604,7 +625,7 @@ def without_line(name):
     (lambda text: text[:len(text) // 2], "syntax error"),
     (without_line("FB_POLE2_G8_HZ"), "FB_POLE2_G8_HZ"),
     (without_line("PAIR_Q_G4"), "PAIR_Q_G4"),
-    (without_line("CHOP_HIGH_RAIL"), "CHOP_HIGH_RAIL"),
+    (without_line("CHOP_HIGH_SHIFT_V"), "CHOP_HIGH_SHIFT_V"),
     (without_line("CODE_GAIN_1101"), "CODE_GAIN_1101"),
     (lambda text: with_value(text, "POLE3_G8_HZ", 0.0), "pole of 0 Hz"),
     (lambda text: with_value(text, "FB_GAIN_G8", -0.125), "low-frequency gain"),
@@ -942,21 +963,31 @@ def test_kick_in_both_directions(runs):
     assert figures["a_again_v"] == pytest.approx(figures["a_v"], abs=1e-9)
 
 
-@pytest.mark.parametrize("low, high", RAIL_CASES)
-def test_chop_pins_equal(runs, low, high):
+def test_equal_chop_pins_shift_the_input(runs):
+    # Both pins low or high keep the polarity and shift the input, so VOUT moves by the
+    # closed-loop gain times the shift and comes back when the pins complement again.
     p = parameters_of(case_text("large"))
-    figures = figures_of(runs[f"rails_{low:+.0f}_{high:+.0f}"])
-    rates = {1.0: p["SLEW_RISE_V_PER_US"], -1.0: -p["SLEW_FALL_V_PER_US"]}
-    ends = {1.0: 3.3 - p["SWING_TOP_V"], -1.0: p["SWING_BOTTOM_V"]}
-    for level, rail in (("low", low), ("high", high)):
-        if rail == 0.0:
-            for moment in ("100", "400", "end"):
-                assert math.isnan(figures[f"{level}_{moment}_v"])
-        else:
-            slope = (figures[f"{level}_400_v"] - figures[f"{level}_100_v"]) / 0.3
-            assert slope == pytest.approx(rates[rail], rel=0.02)
-            assert figures[f"{level}_end_v"] == pytest.approx(ends[rail], abs=1e-9)
+    figures = figures_of(runs["equal"])
+    gain = 1 / (p["FB_GAIN_G8"] + 1 / p["ADMO_G8"])
+    for level, name in (("low", "CHOP_LOW_SHIFT_V"), ("high", "CHOP_HIGH_SHIFT_V")):
+        assert figures[f"{level}_v"] - figures["start_v"] == pytest.approx(gain * p[name], rel=0.01)
         assert figures[f"{level}_back_v"] == pytest.approx(figures["start_v"], abs=1e-7)
+    assert not any(WARNING in line for line in runs["equal"].output.splitlines())
+
+
+def test_reference_step_moves_the_output_through_the_loop(runs):
+    # +10 mV on VREF at gain 8 ends 70 mV lower, as the ladder's foot moves, with no
+    # step of VOUT on the way.
+    figures = figures_of(runs["reference"])
+    assert abs(figures["after_20_v"] - figures["before_v"]) < 1e-3
+    assert figures["final_v"] - figures["before_v"] == pytest.approx(-0.07, rel=0.01)
+
+
+def test_chop_dead_time_keeps_the_output(runs):
+    run = runs["dead"]
+    figures = figures_of(run)
+    assert "undefined_output" not in figures
+    assert figures["dead_v"] == pytest.approx(figures["simultaneous_v"], abs=1e-4)
 
 
 def test_chop_record(runs):

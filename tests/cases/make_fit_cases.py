@@ -92,7 +92,7 @@ def figures():
         values[f"dc_tap_{polarity}_v"] = DC_VREF_V + tap
     values.update(swing_top_v=0.21, swing_bottom_v=0.17, slew_rise_v_per_us=3.4, slew_fall_v_per_us=2.9)
     values.update((f"code_gain_{pattern}", 1 + int(pattern, 2) / 8) for pattern in CODE_PATTERNS)
-    values.update(chop_kick_ab_v=0.012, chop_kick_ba_v=-0.007, chop_low_rail=1, chop_high_rail=-1)
+    values.update(chop_kick_ab_v=0.012, chop_kick_ba_v=-0.007, chop_low_vout_v=1.7, chop_high_vout_v=2.01)
     return [f"{name} = {value:.12g}" for name, value in values.items()]
 
 

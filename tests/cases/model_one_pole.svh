@@ -100,6 +100,6 @@ package artpga_fit;
   localparam real BUFFER_RESIDUAL_NOMINAL_V = 0.00000e+00;
   localparam real CHOP_KICK_AB_V = 0.00000e+00;
   localparam real CHOP_KICK_BA_V = 0.00000e+00;
-  localparam real CHOP_LOW_RAIL = 0.00000e+00;
-  localparam real CHOP_HIGH_RAIL = 0.00000e+00;
+  localparam real CHOP_LOW_SHIFT_V = -4.00000e-03;
+  localparam real CHOP_HIGH_SHIFT_V = 1.50000e-03;
 endpackage

@@ -243,110 +243,103 @@ Typical performance curves
 Model
 -----
 
-artpga_model (model/artpga_model.sv) is a real-number model for system simulation,
-with the pins VIN, VREF, G0, G0B, G1, G1B as inputs and VOUT as a real output. For
-the gain that the code selects it holds
+artpga_model (model/artpga_model.sv) is a real-number model for system simulation
+with the IP's own pins. Every number in it comes from the fit at one corner
+(artpga_fit.svh), and its parameters give the source resistance in front of VIN and
+the offsets of the two amplifiers.
 
-- the open loop A(s) = ADMO / ((1 + s/w1)(1 + s/w2)(1 + s/w3)(1 + s/w4)), fitted to
-  VOUT/(VIN - INN) of the transistors with the 2 pF load and the buffer's input on
-  VOUT;
-- the feedback B(s) = K (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), fitted to INN/VOUT
-  through the buffer, the ladder and the tap;
-- the closed loop VOUT/VIN = A / (1 + A B), solved each step with every pole as a
-  one-pole section in exact discrete form.
+.. list-table::
+   :header-rows: 1
 
-Each gain has its own set, because INN sits at a different level at each gain for
-the same output. The fit (model/fit.py, scipy least squares) reads ngspice .ac
-results at VOUT = 2.0 V and writes the set as artpga_fit.svh, which the model
-includes. The open loop is taken behind the OTA's input pole, which the model leaves
-out; it lies near 5 MHz, more than 20 times above the gain-8 bandwidth. The model has
-no chopper pins. The model is linear about VREF. It has no slew rate, offset, noise,
-supply dependence or output clipping, so large steps and the edges of the output
-range must be judged on the transistors.
+   * - Port or parameter
+     - Type
+     - Description
+   * - vdd, vss, iref, vin, vref
+     - input real
+     - supply, reference current (A), signal and reference (V)
+   * - g0, g0b, g1, g1b, chop, chopb
+     - input logic
+     - gain and chopper pins
+   * - vout
+     - output real
+     - output (V); NaN where the IP's output is not defined
+   * - STEP_NS
+     - parameter
+     - time step, 1 ns by default
+   * - SOURCE_OHM
+     - parameter
+     - resistance of the source that drives VIN, 0 by default
+   * - OTA_OFFSET_V, OTA_RESIDUAL_V, BUFFER_OFFSET_V, BUFFER_RESIDUAL_V
+     - parameter
+     - input-referred offsets whose sign follows the polarity, and the residuals that
+       do not; the nominal design's by default
 
+For the gain that the code selects the model closes VOUT/VIN = H_in A / (1 + A B)
+about VREF, with
+
+- the input pole H_in of the OTA's 20 kOhm and 1.6 pF and the source resistance;
+- the open loop A = ADMO / ((1 + s/w1)(1 + s/w2)(1 + s/w3)(1 + s/w4)), or with one
+  complex pair in place of w3 and w4 where that fits better, fitted to
+  VOUT/(filtered - INN) up to 10 MHz;
+- the feedback B = K (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) through the buffer, the
+  ladder and the tap.
+
+The fit refuses a set whose closed loop differs from the transistors' measured VOUT/VIN
+by more than 3% in bandwidth or peaking. Every pole is a one-pole section in exact
+discrete form and the loop is solved in closed form each step, so the step size does
+not set the answer. Beyond the linear part the model holds
+
+- slew: the first section moves by the slew rate times tanh of its linear move over
+  the slew rate, with the rising and falling rates of the transistors' gain-1 step;
+- output range: VOUT stops at the swing that the transistors reach from VDD and VSS,
+  and a warning is printed when VIN leaves VREF to VREF + 1.3 V / G, VDD leaves 3.0 to
+  3.6 V or IREF leaves 0.85 to 1.2 uA;
+- gain pins that do not complement: the closed-loop gain that the transistors give
+  for each such pattern, and the shorts that the tree makes meanwhile between the
+  ladder's taps, after which each tap recovers through the ladder with its own time
+  constant;
+- the chopper: the offsets above, a kick at each polarity change, and, with CHOP
+  equal to CHOPB, the last polarity kept and the input shifted by the amount that moves
+  the transistors' VOUT over 10 us in that state at gain 8;
+- NaN on VOUT for X or Z on any logic pin, NaN on an input, IREF at 0.1 uA or less or
+  VDD below 1 V, until the cause clears.
+
+The model has no noise, no PSRR and no supply or IREF dependence beyond the output
+range and the warnings, and its temperature is that of the corner it was fitted at.
 To use it at a corner, run ``make model-fit CORNER=ss_hot`` and compile with
-``iverilog -g2012 -I build/signoff/artpga.sim.model/spec/model/ss_hot``.
+``iverilog -g2012 -I build/signoff/artpga.sim.model/spec/model/ss_hot -I model``.
+
+Model against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model_step bench runs, at each corner, the transistors' output steps through
+10 kOhm (VOUT from 1.35 to 2.55 V and back, and from 2.00 to 2.01 V, at each gain) and
+the twelve gain changes of the gain-change bench at both skews, replays them on the
+model and reads the settling to 1.3 mV of both with the same measurement. The tables
+in Model settling against the transistors above give the worst case of each gain.
+The 10 mV steps agree within 1%, and the 1.2 V steps at gains 4 and 8 within 10%. The
+1.2 V steps at gains 1 and 2 and the gain changes do not reach the 10% that the
+project asks for: the transistors' slews at gains 1 and 2 end in an overshoot that the
+model lacks, and their ladder taps move during a gain change by more than the tree's
+shorts explain. The row stands unmet in the pending list with three recorded
+attempts, and the model's settling after a gain change must be read from the
+transistors' gain-change row.
+
+.. figure:: model_steps_tt.png
+
+   VOUT from 1.35 to 2.55 V and back at each gain, tt. Solid: extracted transistors.
+   Dashed: the model fitted at tt (model_step bench).
 
 Model records
 ~~~~~~~~~~~~~
 
-Records too long for CI run the model alone at one corner, with the fit that the
-model bench makes there: ``make model-sweep`` (50 points a decade from 10 kHz to
-20 MHz at each gain, 2 ns step) and ``make model-step`` (VOUT from 2.00 to 2.01 V at
-each gain, 1 ns step). The transistors' figures come from the same model bench run
-(closed-loop .ac at VOUT = 2.0 V) and from the small_step bench (``make bench
-BENCH=small_step``, the same 10 mV step through 10 kOhm with a 1 ns edge), both on
-the extracted cells at tt. The two tables below were made before the first stages
-were chopped and the input pole was added to the OTA. The pole moves the transistors'
-gain-1 bandwidth from about 2.7 to about 1.9 MHz at tt (closed_loop on the schematic,
-switched to gain 1), which the model, without the pole, does not follow; the records
-have not been made again since.
-
-.. list-table:: Closed-loop -3 dB frequency at tt (kHz)
-   :header-rows: 1
-
-   * - Gain
-     - Extracted
-     - Model
-   * - 1
-     - 2746
-     - 2782
-   * - 2
-     - 1042
-     - 1062
-   * - 4
-     - 452.7
-     - 457.0
-   * - 8
-     - 209.8
-     - 209.6
-
-Neither shows peaking. At gains 1 and 2 the model reads 1.3 to 1.9% wide, because
-the open loop is fitted only up to 10 MHz and the feedback up to three times each
-loop's crossover.
-
-.. list-table:: 10 mV output step at tt
-   :header-rows: 1
-
-   * - Gain
-     - Rise 10 to 90%, extracted (ns)
-     - Rise, model (ns)
-     - Overshoot, extracted (%)
-     - Overshoot, model (%)
-     - Settling to 0.1%, extracted (us)
-     - Settling, model (us)
-   * - 1
-     - 125
-     - 123
-     - 2.3
-     - 2.6
-     - 0.50
-     - 0.43
-   * - 2
-     - 323
-     - 320
-     - 0.86
-     - 0.34
-     - 1.88
-     - 1.26
-   * - 4
-     - 765
-     - 760
-     - 0
-     - 0
-     - 2.32
-     - 2.37
-   * - 8
-     - 1661
-     - 1663
-     - 0
-     - 0
-     - 5.24
-     - 5.26
-
-The rise times agree within 2%. At gain 2 the transistors settle later, through a
-0.9% overshoot that the model reads as 0.3%. A large step slews on the transistors,
-which the model does not show.
+Records too long for CI run the model alone with the fit that the model bench makes
+at a corner: ``make model-sweep`` (closed loop at each gain, 50 points a decade),
+``make model-step`` (a 10 mV step at each gain) and ``make model-chop``. The last
+clocks CHOP at 20 kHz at gain 8 with the OTA's and the buffer's offsets drawn from a
+normal spread of 1.65 mV each (one third of the three-sigma offset at gain 8, tt),
+and an ADC that samples VOUT at the end of each half period and averages each pair.
+MODEL_CHOP_RECORD
 
 Layout
 ------
@@ -402,4 +395,5 @@ Limitations
   analysis, so the noise of the clocked mode is not estimated.
 - The clocked mode is simulated at tt only (eight mismatch samples); the static
   polarities are simulated at every corner.
-- The model has no chopper pins and leaves out the OTA's input pole.
+- The model's settling after a gain change, and after 1.2 V steps at gains 1 and 2,
+  differs from the transistors' by up to the figures of the model_step table.

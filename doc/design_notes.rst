@@ -447,3 +447,67 @@ of VOUT, FB, the tap and INN were typed as 2.6 V for a run of that level alone. 
 deck's nodesets are written with the level parameter but, within one deck that steps
 the level with alterparam, they appear to keep the default level of 2.0 V, so the
 start is poor at the ends of the range. The case stays in the pending list.
+
+Model settling against the transistors
+--------------------------------------
+
+The model_step bench replays the transistors' output steps through 10 kOhm (1.35 to
+2.55 V and back at every gain, and 2.00 to 2.01 V) and the gain-change bench's twelve
+changes at both skews on the model, and reads the settling to 1.3 mV of both with the
+same measurement. Its own row asks for the model within 10% of the transistors. The
+10 mV steps and the gain-4 and gain-8 steps came within a few percent from the first
+version, and three attempts went into the rest. Each was run at the five corners
+(``make model-compare`` in a clean checkout of the commit named).
+
+- Commit 530d851. The first section was limited to the rising and falling slew rates
+  read from the transistors' gain-1 step, and codes that do not complement took their
+  measured DC gain. Worst -71.8% (ss_cold, gain 4 to 2 with the complements early),
+  and -67.2% at tt. Probing the ladder showed why: during the 50 ns skew the tree's
+  halves join t4 to FB or t2 to t1, t4 moves by up to 650 mV, and the node then
+  recovers through the ladder in 0.2 to 0.6 us, while the model switched its tap
+  cleanly.
+- Commit 485de34. The input pair's current saturates as tanh of its drive, and the
+  nodes t4, t2 and t1 carry a deviation that a short through the tree sets and that
+  recovers with each node's time constant, both measured at the corner from a 1 us
+  short (model/ladder.sp). The gain-4 and gain-8 steps came within 2% and most changes
+  within 20%, but the worst read +69.4% (ss_bcs_hot, gain 8 to 4, complements late):
+  one fixed short time constant pulled nodes near 2.6 V as hard as nodes near 1.5 V.
+- Commit 55741d9. Each kind of half pulls with a strength that goes as its overdrive
+  squared, the NMOS gates at VDD over the lowest node and the PMOS gates at VSS under
+  the highest, with the thresholds read from shorts at two levels; a move of t4
+  carries t2 and t1 by the coupling of the shunts. A first threshold fit from the time
+  to 63% of the pull's peak gave 0.25 V for the NMOS halves, which is not physical;
+  reading the share of the way to FB taken after 30 ns gives 1.05 to 1.14 V. Worst
+  +54.3% (tt, gain 8 to 4, complements early), 27 to 48% at the other corners.
+
+What stays is of two kinds. In the gain changes the transistors' ladder nodes move in
+ways that the shorts alone do not give: at tt, from gain 8 to 4 with the complements
+early, t1 rises by 140 mV in 50 ns while the shorted t2 stays within 15 mV of its
+share. We read this as the gate edges coupling onto the nodes through the drawn tree,
+which was not simulated on its own. At gains 1 and 2 the transistors' slews end in an
+overshoot that the model lacks: 19 mV after the gain-1 fall at tt and 3.6 to 4.8 mV
+after the gain-2 steps. The probes show the OTA's tail node following INN down
+through the fall and the mirror node swinging by up to 250 mV during the rise, and
+their recovery at the end of the slew is the likely cause. The four-pole open loop
+also reads the small-signal overshoot low at gains 1 and 2 (0.05 against 0.35% and
+0.25 against 0.61% at tt), because the measured A has more lag and more gain above
+5 MHz than an all-pole shape can follow, and weighting the fit toward the crossover
+did not change that. The row stays in the pending list with its three records.
+
+A pair pinned at its Q bound
+----------------------------
+
+With the complex-pair form allowed, the fit at tt chose a pair of Q 20 at 44 MHz over
+four real poles, by a residual of 0.57 against 0.73%. Q 20 is the fit's upper bound:
+the band ends at 10 MHz and the pair stands in for the excess phase and the Miller
+feedforward above it, and it would ring in the time domain. The fit now drops a pair
+that sits at its upper Q bound, and keeps the real form there; a test with a
+feedforward zero above the band covers it.
+
+A figure garbled by the simulator's warnings
+--------------------------------------------
+
+At tt the model bench once stopped with "no code_gain_1110", although ngspice had
+printed it. The bench reads ngspice's output and its warnings through one pipe, and a
+PSP warning on stderr landed inside the line. The bench now runs ngspice through
+``stdbuf -oL``, as the sign-off tool does, so each line of output is written whole.

@@ -177,34 +177,42 @@ chopped stages were drawn.
 
 ## Model
 
-model/artpga_model.sv is a real-number SystemVerilog model with VIN, VREF and the
-four gain pins as inputs and VOUT as a real output. Each gain has its own open loop
-A = ADMO / ((1 + s/w1)(1 + s/w2)(1 + s/w3)(1 + s/w4)), fitted to VOUT/(VIN - INN)
-of the transistors, and its own feedback B = INN/VOUT through the buffer, the
-ladder and the tap, and the model closes VOUT/VIN = A / (1 + A B). Every pole is a
-one-pole section in exact discrete form, so the step does not set the answer.
+model/artpga_model.sv is a real-number SystemVerilog model with the IP's pins (VDD,
+VSS, IREF, VIN, VREF, the gain and chopper pins, VOUT). For each gain it closes
+VOUT/VIN = H_in A / (1 + A B) about VREF: the OTA's input pole with the source
+resistance as a parameter, an open loop A of four poles (or two and a complex pair)
+fitted to VOUT/(filtered - INN) of the transistors, and a feedback B through the
+buffer, the ladder and the tap. Every pole is a one-pole section in exact discrete
+form. Beyond that it holds the slew rates, the output range (VDD as an input), the
+gains that the transistors give for gain pins that do not complement and the shorts
+that the tree makes meanwhile between the ladder's taps, the offsets of both
+amplifiers with their polarity, a kick at each polarity change, the shift that equal
+chopper pins cause, and NaN on VOUT for an unknown pin. It has no noise, no PSRR and no supply or IREF dependence beyond the
+output range and its range warnings.
 
-The command bench `model` (model/bench.tcl) runs ngspice .ac on the extracted cells
-at the corner, fits the poles with model/fit.py (scipy least squares), runs the
-model in Icarus with sine tones and compares its gain-8 bandwidth with the
-transistors' at VOUT = 2.0 V. The model reads -0.43% (ss_hot) to +0.12%
-(ss_cold) from the transistors. The fit also reports the loop's crossover and
-margin at each gain; at gain 1 they are 1.24 to 2.12 MHz and 66.6 to 72.9 deg, within
-0.7 deg of the loop bench at the same output level. The open loop is taken behind the
-OTA's input pole, which the model leaves out, as it does the chopper pins.
+Two command benches fit it at each corner from the extracted cells (model/bench.tcl,
+model/fit.py with scipy least squares). `model` runs it with sine tones in Icarus for
+the gain-8 bandwidth; the fit refuses a set whose closed loop is more than 3% from the
+transistors' in bandwidth or peaking. `model_step` runs the transistors' output steps
+through 10 kOhm at each gain (1.35 to 2.55 V and back, 2.00 to 2.01 V) and the twelve
+gain changes of the gain-change bench at both skews, replays them on the model
+(model/replay.sv), and compares the settling to 1.3 mV (model/compare.py). The 10 mV
+steps agree within 1% and the 1.2 V steps at gains 4 and 8 within 10%, but the 1.2 V
+steps at gains 1 and 2 and the gain changes do not: the transistors' slews there end in
+an overshoot that the model lacks, and their ladder taps move during a gain change by
+more than the tree's shorts explain. That row is unmet after three recorded attempts
+(Design notes, Model settling against the transistors) and stands in the pending
+list with its best figure.
 
 The planted circuit fault ota_miller_doubled (tests/faults/) doubles the OTA's
-Miller capacitor in the schematic and the layout. The model's gain-8 bandwidth then
-falls to 77.6 kHz at ss_hot, and its own row (at least 100 kHz) catches it. The
-planted fault chop_mirror_select_swapped puts the chopper's mirror-select gates on
-the wrong pins in the switch table and both schematics, so the diode is the drain that
-drives the second stage; the loop's DC gain falls to 45 to 48 dB and its row catches
-it. Both runs come from the same whole run.
+Miller capacitor in the schematic and the layout, and the model's own gain-8
+bandwidth row catches it. The planted fault chop_mirror_select_swapped puts the
+chopper's mirror-select gates on the wrong pins in the switch table and both
+schematics, and the loop's DC gain row catches it.
 
-Records too long for CI come from the model (`make model-sweep`, `make model-step`)
-and are in the datasheet, beside the transistors' closed loop and their 10 mV step
-(small_step bench). At tt the model's rise times agree with the transistors' within
-2% at every gain.
+Records too long for CI come from the model: `make model-sweep`, `make model-step`
+and `make model-chop` (CHOP clocked at 20 kHz with offsets drawn from the mismatch
+spread and an ADC that averages each pair of half periods). The datasheet gives them.
 
 ## Main curves
 
@@ -251,6 +259,8 @@ into build/gds first, since every bench simulates their extraction, and so do
 | `make check` | the tests, the GDS, every configuration in signoff/, then the pending list |
 | `make model-fit CORNER=ss_hot` | the model bench at one corner, which leaves the fitted artpga_fit.svh in build/signoff/artpga.sim.model/spec/model/CORNER |
 | `make model-sweep`, `make model-step` | the model's fine sweep and step response at each gain, in build/model |
+| `make model-chop` | the model clocked at 20 kHz with drawn offsets, in build/model |
+| `make model-compare CORNER=tt` | the model against the transistors' steps and gain changes at one corner |
 | `make datasheet` | the datasheet's tables, from the last `signoff run signoff/artpga.toml` |
 | `make plots` | the curves and layout pictures in doc/ |
 

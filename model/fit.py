@@ -92,8 +92,8 @@ class FitError(Exception):
 
 # READING
 
-def read_response(path):
-    """Reads an ngspice wrdata file of one complex AC vector."""
+def read_table(path, columns):
+    """The numbers of a wrdata file with so many columns a line, as rows."""
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: no such file")
@@ -103,8 +103,8 @@ def read_response(path):
         if not text or text.startswith("#"):
             continue
         fields = text.split()
-        if len(fields) != 3:
-            raise FitError(f"{path}:{number}: {len(fields)} columns, expected 3 (truncated file?)")
+        if len(fields) != columns:
+            raise FitError(f"{path}:{number}: {len(fields)} columns, expected {columns} (truncated file?)")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -114,7 +114,12 @@ def read_response(path):
         rows.append(values)
     if len(rows) < MIN_POINTS:
         raise FitError(f"{path}: {len(rows)} points, expected at least {MIN_POINTS}")
-    data = np.array(rows)
+    return np.array(rows)
+
+
+def read_response(path):
+    """Reads an ngspice wrdata file of one complex AC vector."""
+    data = read_table(path, 3)
     freq = data[:, 0]
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise FitError(f"{path}: frequencies must be positive and rise from line to line")
@@ -533,26 +538,7 @@ def large_signal(figures, admo, fb_gain):
 
 def read_record(path, vectors):
     """Time and each vector of an ngspice wrdata file that writes several real vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if len(fields) != 2 * vectors:
-            raise FitError(f"{path}:{number}: {len(fields)} columns, expected {2 * vectors}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}:{number}: value not finite in '{line.strip()}'")
-        rows.append(values)
-    if len(rows) < MIN_POINTS:
-        raise FitError(f"{path}: {len(rows)} points, expected at least {MIN_POINTS}")
-    data = np.array(rows)
+    data = read_table(path, 2 * vectors)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise FitError(f"{path}: times must rise from line to line")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(vectors)]

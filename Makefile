@@ -53,7 +53,9 @@ plots: setup gds
 	$(SIGNOFF) sim signoff/artpga.toml function --corner tt
 	$(SIGNOFF) sim signoff/artpga.toml loop --corner tt
 	$(MAKE) model-sweep CORNER=tt
-	$(MAKE) model-compare CORNER=tt
+	# The model's settling row is unmet, so signoff sim exits 1 after it has written the
+	# records that the plot reads; the plot fails by itself where one is missing.
+	-$(MAKE) model-compare CORNER=tt
 	$(PY) doc/plot_curves.py
 	$(PY) doc/plot_layout.py
 

@@ -317,8 +317,9 @@ The model_step bench runs, at each corner, the transistors' output steps through
 the twelve gain changes of the gain-change bench at both skews, replays them on the
 model and reads the settling to 1.3 mV of both with the same measurement. The tables
 in Model settling against the transistors above give the worst case of each gain.
-The 10 mV steps agree within 1%, and the 1.2 V steps at gains 4 and 8 within 10%. The
-1.2 V steps at gains 1 and 2 and the gain changes do not reach the 10% that the
+In that run the 10 mV steps agree within 3.1% at every gain and corner, and the 1.2 V
+steps at gain 8 within 4.6%. The 1.2 V steps at gains 1, 2 and 4 (-11%, -30% and
+-16% at worst) and the gain changes (+54% at worst) do not reach the 10% that the
 project asks for: the transistors' slews at gains 1 and 2 end in an overshoot that the
 model lacks, and their ladder taps move during a gain change by more than the tree's
 shorts explain. The row stands unmet in the pending list with three recorded
@@ -339,7 +340,12 @@ at a corner: ``make model-sweep`` (closed loop at each gain, 50 points a decade)
 clocks CHOP at 20 kHz at gain 8 with the OTA's and the buffer's offsets drawn from a
 normal spread of 1.65 mV each (one third of the three-sigma offset at gain 8, tt),
 and an ADC that samples VOUT at the end of each half period and averages each pair.
-MODEL_CHOP_RECORD
+In ``make model-chop CORNER=tt`` on commit 52d86d2 the eight samples read from -2.95 to
++3.02 mV of input-referred offset in a single polarity, and the averaged pairs read
++35.1 uV in every sample, which is the nominal residual of the fit at tt: the model
+chops away its drawn offsets exactly, while the residual that mismatch leaves on the
+transistors is not in the model. The transistors' own clocked run reads 0.038 mV or
+less over eight mismatch samples at tt (chop_clock in the table above).
 
 Layout
 ------

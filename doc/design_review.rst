@@ -14,8 +14,12 @@ fault) was reviewed once more from the requirements and the plan alone, which ga
 R26 to R31. The plan as changed by the model, its fit and bench, the drawn bias cell
 and the datasheet was reviewed in the same way, which gave R32 to R38. A review of
 the built amplifier (B1 to B11) and of the plan for the chopped first stage (C1 to C3)
-came next. B8 to B10 (the top macro and the model's independence, slew and range)
-belong to later work and are not in this table. The plan as changed by the chopped
+came next. B8 (the top macro) belongs to later work and is not in this table; B9
+and B10 (the model's independence, slew and range) came with the model's pins and its
+comparison with transistor steps, as did E5 and E6 of the review of the chopped
+amplifier. The plan as changed by that model was reviewed once more from the
+requirements and the changed plan alone, with runs of the reviewer's own at tt,
+which gave M1 to M8. The plan as changed by the chopped
 stages, the triode nulling resistor with its replica and the input pole was reviewed
 once more from the requirements and the plan alone, with decks of the reviewer's own
 from the plan's sizes, which gave N1 to N4. Each row
@@ -592,3 +596,128 @@ cells extracted from R32 on.
      - Loop margin 65.5 deg or more at every corner (``signoff run
        signoff/artpga.toml`` on commit 9f6197f (SIGNOFF PASS), extracted);
        with XMrz at 44 um, 63.1 deg at ss_bcs_hot (schematic, once).
+   * - B9
+     - The model row is circular: A and B come from one deck, so A/(1 + A B) equals
+       that deck's VOUT/VIN and the row measures only the fit. A pair of Q 0.7 at
+       4 MHz passes the residual limit with the gain-1 bandwidth 10.7% low.
+     - medium-high
+     - model_step replays the transistors' steps through 10 kOhm and the twelve gain
+       changes at both skews on the model, with an own row on the settling within
+       10%; the fit refuses a closed loop more than 3% from the measured one in
+       bandwidth or peaking, and may use one complex pair.
+     - model_step at five corners; tests/test_fit.py (pairs of Q 0.7 and 1.5, a fit
+       that passes the residual and is refused by the closed loop); tests/test_compare.py
+     - The fitted closed loops read -0.62 to +2.21% in bandwidth and within 0.35% in
+       peaking. The 10 mV steps agree within 3.1% and the gain-8 1.2 V steps within
+       4.6%; the 1.2 V steps at gains 1, 2 and 4 reach -11, -30 and -16% and the
+       gain changes +54.3% (tt), so the settling row is unmet after three recorded
+       attempts and stands pending (``signoff run signoff/artpga.toml`` in the CI run of commit be35608 (SIGNOFF OPEN), extracted).
+   * - B10
+     - No slew or range: a 1.2 V step at gain 1 settles in 0.43 us against 1.50 us;
+       VIN 1.6 V at gain 8 gives 3.70 V against 3.30 V; codes that do not complement
+       keep the previous gain, where the transistors give about 3.
+     - high
+     - Slew from the transistors' gain-1 step (tanh of the first stage), VOUT clamped
+       to the swing measured at the corner with VDD as an input, the measured gain of
+       each code that does not complement with the tree's shorts between the taps, and
+       NaN for X or Z.
+     - tests/test_model.py (slew rates, clamp with VDD moved, twelve patterns, X and
+       Z on every pin); model_step at five corners
+     - The gain-1 1.2 V rise settles within 5.7% of the transistors at every corner
+       and the fall within 11%; the swing reaches VDD less 0.9 to 1.7 mV; G1 high with
+       G0 equal to G0B gives 2.98 and 3.04 at tt (``signoff run signoff/artpga.toml`` in the CI run of commit be35608 (SIGNOFF OPEN), extracted).
+   * - E5
+     - The model leaves out the input pole, so its gain-1 bandwidth reads 17.5% wide
+       of the gain-1 closed loop.
+     - high
+     - The input pole in the model, from the filtered node's responses to the pin and
+       to a 10 kOhm source, with the source resistance as a parameter; the fit's
+       closed-loop check against each gain's measured VOUT/VIN.
+     - model and model_step at five corners; tests/test_model.py (bandwidth with
+       0 and 100 kOhm of source)
+     - The input pole sits at 3.9 to 5.8 MHz from the pin, and every gain's fitted
+       closed loop is within 2.2% of the measured bandwidth (``signoff run signoff/artpga.toml`` in the CI run of commit be35608 (SIGNOFF OPEN), extracted).
+   * - E6
+     - No VDD, VSS, IREF, CHOP or CHOPB pins; undriven or unknown gain pins keep a
+       gain; no clamp; no slew.
+     - high
+     - The IP's whole pin list, NaN on VOUT for an unknown pin or input and for a
+       missing supply or bias, range warnings, clamp and slew as in B10.
+     - tests/test_model.py
+     - The model tests pass (43 tests).
+   * - M1
+     - tt, gain 2 to 4 with the complements late: the model's t2 deviates by 183 mV
+       10 ns after the edge where the transistors' reads 9.5 mV, and decays with
+       0.37 us where the transistors' falls with about 0.17 us; the settling row reads
+       +54.3% (gain 8 to 4, complements early).
+     - high
+     - Proposed: the three tap nodes as one coupled RC network, fitted also to short
+       shorts that move several nodes, and a second-level short that reaches a node
+       only through its first-level halves. Not built.
+     - model_step at five corners
+     - Open: in the pending list under the settling row, which stands with its three
+       recorded attempts.
+   * - M2
+     - tt: the transistors' gain-1 fall undershoots by 17 mV at the end of the slew
+       and the gain-2 rise overshoots by 3.5 mV, where the model reads 0.6 and 0.9 mV
+       (-11% and -30% in settling).
+     - medium
+     - Proposed: a recovery term that builds while the first section slews and is
+       released with a fitted time constant. Not built.
+     - model_step cases g1_fall, g2_rise and g2_fall
+     - Open, with M1 under the settling row.
+   * - M3
+     - tt: VOUT on its rail at gain 8 (VIN 0.3 V above VREF) for 20 us, then gain 1.
+       The transistors stay on the rail about 0.5 us and settle in 2.90 us, the model
+       in 2.18 us (-25%), 466 mV apart 2 us after the change. No bench replays an
+       overload.
+     - medium
+     - Proposed: let the first section go past the output clamp by an amount fitted
+       to the time on the rail, and add the overload to model_step. Not built.
+     - model_step with the overload cases
+     - Open, in the pending list.
+   * - M4
+     - CHOP and CHOPB equal for 2 ns at each edge of a 20 kHz chop gave NaN on VOUT at
+       every edge, while the transistors' VOUT moves by 1.2 mV in 10 us with both high.
+     - medium
+     - Equal pins keep the last polarity and shift the input by the amount that moves
+       the transistors' VOUT over 10 us in that state at gain 8 (-44.5 mV both low,
+       +0.12 mV both high at tt). Only X and Z give NaN.
+     - tests/test_model.py (2 ns dead time at 40 edges, equal pins held)
+     - No NaN with a 2 ns dead time, and VOUT within 0.1 mV of simultaneous edges.
+   * - M5
+     - The settling row cannot see waveform errors: gain 1 to 8 passes at +5.6%
+       while the model runs 144 mV low at 0.8 us.
+     - medium
+     - model_step prints the largest difference from 1 us after each step or change,
+       and the datasheet tables it. No row: the settling row already stands unmet
+       for the same causes (M1, M2).
+     - tests/test_compare.py (two waveforms that settle together and differ by
+       100 mV midway)
+     - 79 to 193 mV from 1 us on over the five corners (``signoff run signoff/artpga.toml`` in the CI run of commit be35608 (SIGNOFF OPEN), extracted).
+   * - M6
+     - +10 mV on VREF at gain 8 stepped the model's VOUT by +10 mV, where the
+       transistors' moves by -0.08 mV; both end 70 mV lower.
+     - low
+     - A step of VREF moves the model's states by the opposite step, so the loop takes
+       it at the ladder's foot.
+     - tests/test_model.py
+     - VOUT moves by under 1 mV in the first 20 ns and ends 70 mV lower.
+   * - M7
+     - tt: pattern 0000 gives a gain of 1.384 at 20 mV above VREF, 1.154 at 162.5 mV
+       and 1.035 at 1.0 V, where the model takes 1.154 everywhere (119 mV off at
+       VREF + 1.0 V).
+     - low
+     - Proposed: each pattern at three input levels, interpolated. Not built, since
+       the gain changes meet these patterns at the one level that is measured.
+     - model bench at five corners
+     - Open, in the pending list.
+   * - M8
+     - The polarity-change kick is measured at gain 8 alone: at gain 1 the
+       transistors kick -1.04 and +0.97 mV where the model gives -1.40 and -0.95 mV,
+       and at gain 8 the model's peak is 7% under the measured one.
+     - low
+     - Proposed: the kick measured at each gain and scaled so that the peak matches.
+       Not built.
+     - a kick bench at gains 1 and 8
+     - Open, in the pending list.

@@ -59,8 +59,9 @@ Every NMOS current source is a multiple of the bias diode's 2u/4u finger (0.25 u
 The four cells are drawn (layout/), and every row below simulates their extracted
 netlists. The top cell that joins them is not drawn, so its wiring is still the
 schematic's wire-load estimates. The figures come from one `signoff run
-signoff/artpga.toml` at the five corners (the four locked ones and ss_bcs_hot), on
-commit 9f6197f, which ended in SIGNOFF PASS after 1454 s on 8 cores. Each is the
+signoff/artpga.toml` at the five corners (the four locked ones and ss_bcs_hot), in
+the CI run of commit be35608 on a clean clone, which ended in SIGNOFF OPEN with the
+model's settling row as its only open item (below). Each is the
 worst over the output levels that its bench runs (VOUT at 1.3, 2.0 and 2.6 V, or
 both ends of each gain's input range), over the corners, and over both chopper
 polarities where a row runs both. The datasheet (doc/datasheet.rst) gives min, typ
@@ -79,13 +80,13 @@ and max of every row.
 | PSRR at 1 kHz, gain 1 (dB) | at least 45 | 62.8 | ss_hot | extracted | met |
 | Supply current (uA) | at most 20 | 17.2 | tt | extracted | met |
 | Gain-change settling to 1.3 mV, both skews (us) | at most 15 | 7.2 | ss_hot | extracted | met |
-| Model gain-8 bandwidth against the transistors (%) | within 10 | -0.43 | ss_hot | model against extracted | met |
+| Model gain-8 bandwidth against the transistors (%) | within 10 | -0.66 | ss_hot | model against extracted | met |
 | Feedthrough at ten times crossover (dB, stretch) | at most -30 | -39.3 | ss_hot | extracted | met |
 | Input noise at 10 kHz (nV/rtHz, stretch) | at most 200 | 135 | ss_hot | extracted | met |
 
 The project adds rows of its own for the spread of IREF, which comes from the chip,
 the second chopper polarity, mismatch at every corner, the chopped mode, events that
-the chip causes, headroom and the model's own bandwidth (same run).
+the chip causes, headroom, and the model's own bandwidth and settling (same run).
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -106,7 +107,8 @@ the chip causes, headroom and the model's own bandwidth (same run).
 | The same release with VIN up before VDD (us) | at most 15 | 0.19 | ss_cold | met |
 | Least saturation margin, every amplifier and bias device, every gain, both polarities (mV) | at least 50 | 262 | ss_bcs_hot | met |
 | Least overdrive of the better half of every closed switch (mV) | at least 100 | 393 | ss_cold | met |
-| Gain-8 bandwidth of the model, fitted at the corner (kHz) | at least 100 | 156 | ss_hot | met |
+| Gain-8 bandwidth of the model, fitted at the corner (kHz) | at least 100 | 155 | ss_hot | met |
+| Settling to 1.3 mV of the model against the transistors, steps and gain changes (%) | within 10 | +54.3 | tt | unmet, out of reach after three recorded attempts |
 
 The headroom rows read the extracted cells: operating_point copies the node voltages
 of the extracted netlists onto kit replicas of each device, at every gain, both
@@ -196,11 +198,13 @@ the gain-8 bandwidth; the fit refuses a set whose closed loop is more than 3% fr
 transistors' in bandwidth or peaking. `model_step` runs the transistors' output steps
 through 10 kOhm at each gain (1.35 to 2.55 V and back, 2.00 to 2.01 V) and the twelve
 gain changes of the gain-change bench at both skews, replays them on the model
-(model/replay.sv), and compares the settling to 1.3 mV (model/compare.py). The 10 mV
-steps agree within 1% and the 1.2 V steps at gains 4 and 8 within 10%, but the 1.2 V
-steps at gains 1 and 2 and the gain changes do not: the transistors' slews there end in
-an overshoot that the model lacks, and their ladder taps move during a gain change by
-more than the tree's shorts explain. That row is unmet after three recorded attempts
+(model/replay.sv), and compares the settling to 1.3 mV (model/compare.py). In the
+CI run of commit be35608 the 10 mV steps agree within 3.1% at every gain and corner
+and the 1.2 V steps at gain 8 within 4.6%, but the 1.2 V steps at gains 1, 2 and 4
+reach -11%, -30% and -16% and the gain changes +54%: the transistors' slews at gains
+1 and 2 end in an overshoot that the model lacks, and their ladder taps move during a
+gain change by more than the tree's shorts explain. The fitted closed loops read
+within 2.2% of the measured ones in bandwidth and 0.35% in peaking. That row is unmet after three recorded attempts
 (Design notes, Model settling against the transistors) and stands in the pending
 list with its best figure.
 
@@ -222,6 +226,8 @@ spread and an ADC that averages each pair of half periods). The datasheet gives 
 
 ![Closed loop at the four gains, extracted and model, tt](doc/closed_loop_tt.png)
 
+![Output steps at the four gains, extracted and model, tt](doc/model_steps_tt.png)
+
 ![artpga_bias](doc/layout_artpga_bias.png)
 
 ![artpga_ota](doc/layout_artpga_ota.png)
@@ -231,8 +237,8 @@ spread and an ADC that averages each pair of half periods). The datasheet gives 
 ![artpga_ladder](doc/layout_artpga_ladder.png)
 
 The plots are made by `make plots`, the curves by doc/plot_curves.py from fresh tt
-runs of the function, loop and model benches on the extracted cells and from the
-model's sweep, and the layout pictures by doc/plot_layout.py from the GDS that
+runs of the function, loop, model and model_step benches on the extracted cells and
+from the model's sweep, and the layout pictures by doc/plot_layout.py from the GDS that
 `make gds` builds.
 
 ## Use

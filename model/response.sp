@@ -136,16 +136,14 @@ alter vg1 dc = $high
 alter vg1b dc = 0
 op
 let swing = v(vdd) - v(vout)
-set swing_top = "$&swing"
-echo "swing_top_v = $swing_top"
+echo "swing_top_v = $&swing"
 destroy all
 alterparam gain = 1
 alterparam vlevel = 0
 reset
 op
 let swing = v(vout) - v(vss)
-set swing_bottom = "$&swing"
-echo "swing_bottom_v = $swing_bottom"
+echo "swing_bottom_v = $&swing"
 destroy all
 
 * GAIN PINS THAT DO NOT COMPLEMENT

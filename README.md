@@ -271,7 +271,7 @@ into build/gds first, since every bench simulates their extraction, and so do
 | `make plots` | the curves and layout pictures in doc/ |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`. On a clean
-clone of commit ae3e49f with an empty HOME it took 1173 s on 8 cores (about 113 minutes of
+clone of commit ae3e49f with an empty HOME it took 1173 s on 8 cores (111 minutes of
 CPU), the apt packages and the virtual environment included, and ended with exit 0:
 SIGNOFF OPEN for signoff/artpga.toml, whose only open item is the model's settling
 row with its three recorded attempts, and SIGNOFF OPEN for the four cell

@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: sim check test signoff pending bench crossing op plots setup clean gds \
-	model-fit model-step model-sweep model-chop model-compare datasheet
+	model-fit model-step model-sweep model-chop model-compare datasheet offset-record
 
 # function bench at one corner, printing the settled gains
 sim: gds
@@ -90,9 +90,23 @@ model-sweep: model-fit
 	vvp -n $(RECORDS)/sweep.vvp +out=$(RECORDS)/sweep_$(CORNER).csv > $(RECORDS)/sweep_$(CORNER).txt
 	cat $(RECORDS)/sweep_$(CORNER).txt
 
-# datasheet tables and headline figures from the last whole run of signoff/artpga.toml
+# datasheet tables and headline figures from the last whole run of signoff/artpga.toml and the
+# kept offset record
 datasheet: setup
-	$(PY) doc/datasheet_table.py --run build/signoff/artpga --out doc/datasheet_table.rst --headline doc/datasheet_headline.rst
+	$(PY) doc/datasheet_table.py --run build/signoff/artpga --out doc/datasheet_table.rst \
+		--headline doc/datasheet_headline.rst --record $(OFFSET_RECORD)
+
+# The headline's untrimmed offset and gain error: the offset bench over 300 mismatch samples at tt
+# on the extracted cells, kept as a small record with the run that wrote it. The sign-off run's
+# corner rows hold 40 samples, the same draws at every corner.
+OFFSET_RECORD = doc/records/offset_tt_300.csv
+offset-record: gds
+	$(SIGNOFF) sim signoff/artpga.toml offset --corner tt --samples 300
+	@changed=$$(git status --porcelain -- spice layout benches signoff); \
+	{ echo "# run: signoff sim signoff/artpga.toml offset --corner tt --samples 300 on commit $$(git rev-parse --short HEAD)$${changed:+ with uncommitted changes to the circuits or benches}"; \
+	  echo "# Written by make offset-record from that run's values.csv; do not edit."; \
+	  cat build/signoff/artpga.sim.offset/spec/values.csv; } > $(OFFSET_RECORD)
+	cat $(OFFSET_RECORD)
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -17,9 +17,6 @@ the 3.3 V rail at typical, its 1 uA reference current included.
 
 .. include:: datasheet_headline.rst
 
-The figures in the second list are written by the table generator from the sign-off
-run of the tables below, on the extracted cells.
-
 Block diagram
 -------------
 
@@ -192,7 +189,8 @@ Power sequence
 - VDD must be up before VIN is driven. The input chopper puts PMOS drain junctions on
   VIN, so VIN above VDD forward-biases them into the VDD well.
 - CHOP and CHOPB may sit low together while VDD ramps. VOUT reaches its level within the
-  settling time once they are driven apart.
+  settling time once they are driven apart. The release has been run at gain 1 with VIN
+  at VREF only.
 - While both pins are low, FB sits within 35 mV of VSS and VREF sources up to 1.49 uA
   into the ladder (0.68 uA at ss_cold, 1.49 uA at ss_bcs_hot), so the reference must
   source as well as sink current during power-up.

@@ -34,14 +34,14 @@ def load_config(path):
     return rows, set(cells) <= drawn and bool(cells)
 
 
-def load_values(path):
-    """Values of values.csv by row name, as (where, value, unit, netlist)."""
+def load_values(path, hint="run signoff run signoff/artpga.toml first"):
+    """Values of values.csv by row name, as (where, value, unit, netlist); lines of '#' are comments."""
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"missing {path}; run signoff run signoff/artpga.toml first")
+        raise TableError(f"missing {path}; {hint}")
     values = {}
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
             raise TableError(f"{path}: unexpected columns {reader.fieldnames}")
         for line in reader:
@@ -55,6 +55,19 @@ def load_values(path):
     if not values:
         raise TableError(f"{path} holds no values")
     return values
+
+
+def load_record(path):
+    """The values of a kept mismatch record and the run named on its '# run:' line."""
+    values = load_values(path, "run make offset-record first")
+    runs = [line[len("# run:"):].strip() for line in Path(path).read_text().splitlines()
+            if line.startswith("# run:")]
+    if len(runs) != 1:
+        raise TableError(f"{path} names {len(runs)} runs on '# run:' lines, not one")
+    match = re.fullmatch(r"(signoff sim \S+ \S+ .+?) on (commit \S+.*)", runs[0])
+    if not match:
+        raise TableError(f"{path}: the run {runs[0]!r} names no signoff sim command and commit")
+    return values, f"``{match[1]}`` on {match[2]}"
 
 
 def number(value):
@@ -140,40 +153,52 @@ def characteristics(rows, values, all_drawn):
 
 
 # HEADLINE
-# Each line takes its figure from the rows named, over every corner and setting that they ran.
+# Each line takes its figures from the rows named, over every corner and setting that they ran, of
+# the sign-off run ("run") or of the kept 300-sample record of the offset bench ("record"). A group
+# whose values are all mismatch statistics of one sample count also gives that count.
 HEADLINES = [
     ("Gain-8 bandwidth of {low:.0f} kHz or more into 2 pF, IREF from 0.85 to 1.2 uA, both chopper polarities",
-     ["bandwidth_g8_khz", "bandwidth_g8_iref_khz", "bandwidth_g8_b_khz", "bandwidth_g8_iref_b_khz"]),
-    ("Untrimmed gain error at gain 8 within {extent:.2f}% (mean and three sigma of 40 mismatch samples, "
-     "every corner)", ["gain_error_g8_sample_pct"]),
-    ("Untrimmed offset within {extent:.1f} mV in one chopper polarity, and within {extent2:.3f} mV as the mean "
-     "of both (mean and three sigma of 40 samples, every corner)", ["offset_g8_corners_mv"], ["chop_offset_mv"]),
-    ("Loop phase margin of {low:.1f} deg or more at gain 1 into 2 pF", ["loop_pm_deg", "loop_pm_iref_deg",
-                                                                         "loop_pm_b_deg", "loop_pm_iref_b_deg"]),
+     ("run", ["bandwidth_g8_khz", "bandwidth_g8_iref_khz", "bandwidth_g8_b_khz", "bandwidth_g8_iref_b_khz"])),
+    ("Untrimmed gain error at gain 8 of {low:+.2f} to {high:+.2f}% (mean and three sigma of {samples} mismatch "
+     "samples at {corner})", ("record", ["gain_error_g8_sample_pct"])),
+    ("Untrimmed offset of {low:+.1f} to {high:+.1f} mV in one chopper polarity (mean and three sigma of {samples} "
+     "samples at {corner}), and {extent2:.3f} mV as the mean of both (the largest mean and three sigma of {samples2} "
+     "samples over the corners, with the same draws at every corner)", ("record", ["offset_g8_mv"]), ("run", ["chop_offset_mv"])),
+    ("Loop phase margin of {low:.1f} deg or more at gain 1 into 2 pF",
+     ("run", ["loop_pm_deg", "loop_pm_iref_deg", "loop_pm_b_deg", "loop_pm_iref_b_deg"])),
     ("Settles to 1.3 mV within {high:.1f} us after a gain change, with the complement pins 50 ns apart",
-     ["gain_change_settle_us"]),
-    ("Supply current of {typ:.1f} uA at tt, the 1 uA reference current included", ["supply_current_ua"]),
+     ("run", ["gain_change_settle_us"])),
+    ("Supply current of {typ:.1f} uA at tt, the 1 uA reference current included", ("run", ["supply_current_ua"])),
 ]
 
 
-def headline(values):
+def headline(values, record):
+    """The headline's lines from the sign-off run's values and the kept mismatch record's."""
+    sources = {"run": values, "record": record}
     lines = []
     for entry in HEADLINES:
         text, groups = entry[0], entry[1:]
         fields = {}
-        for index, names in enumerate(groups):
-            numbers, typical = [], []
+        for index, (source, names) in enumerate(groups):
+            found = []
             for name in names:
-                if name not in values:
-                    raise TableError(f"the headline needs row {name}, which the run has not")
-                numbers += [value for _, value, _, _ in values[name]]
-                typical += [value for where, value, _, _ in values[name] if where == "tt"]
+                if name not in sources[source]:
+                    kind = "run" if source == "run" else "mismatch record"
+                    raise TableError(f"the headline needs row {name}, which the {kind} has not")
+                found += sources[source][name]
+            numbers = [value for _, value, _, _ in found]
+            typical = [value for where, value, _, _ in found if where == "tt"]
             suffix = "" if index == 0 else str(index + 1)
             fields["low" + suffix] = min(numbers)
             fields["high" + suffix] = max(numbers)
             fields["extent" + suffix] = max(abs(value) for value in numbers)
             if typical:
                 fields["typ" + suffix] = typical[0]
+            statistics = [re.fullmatch(r"(\S+), 3sigma of (\d+) samples", where) for where, _, _, _ in found]
+            if all(statistics) and len({match[2] for match in statistics}) == 1:
+                fields["samples" + suffix] = statistics[0][2]
+                if len({match[1] for match in statistics}) == 1:
+                    fields["corner" + suffix] = statistics[0][1]
         try:
             lines.append("- " + text.format(**fields))
         except KeyError as error:
@@ -271,6 +296,8 @@ def main():
     parser.add_argument("--run", default="build/signoff/artpga", help="folder of signoff run")
     parser.add_argument("--out", default="doc/datasheet_table.rst")
     parser.add_argument("--headline", default="doc/datasheet_headline.rst")
+    parser.add_argument("--record", default="doc/records/offset_tt_300.csv",
+                        help="kept values of the offset bench over 300 samples (make offset-record)")
     arguments = parser.parse_args()
 
     run = Path(arguments.run)
@@ -281,10 +308,21 @@ def main():
         raise TableError(f"no values for rows {', '.join(missing)} in {run / 'spec' / 'values.csv'}")
 
     verdict, tree = provenance(run)
-    lead = headline(values)
+    record, record_run = load_record(arguments.record)
+    lead = headline(values, record) + [
+        "",
+        "The table generator writes the figures of this list on the extracted cells: the untrimmed",
+        f"gain error and offset in one polarity from {record_run}, the others",
+        "from the sign-off run of the tables below.",
+    ]
     stamp = [
         f".. Generated by doc/datasheet_table.py from {run}/spec/values.csv and the model",
         "   bench's logs of signoff run signoff/artpga.toml; do not edit.",
+        "",
+    ]
+    headline_stamp = [
+        f".. Generated by doc/datasheet_table.py from {run}/spec/values.csv of signoff run",
+        f"   signoff/artpga.toml and from {arguments.record}; do not edit.",
         "",
     ]
     text = stamp + [
@@ -318,7 +356,7 @@ def main():
     ] + step_table(run / "spec" / "model_step")
     Path(arguments.out).write_text("\n".join(text) + "\n")
     print(f"wrote {arguments.out}")
-    Path(arguments.headline).write_text("\n".join(stamp + lead) + "\n")
+    Path(arguments.headline).write_text("\n".join(headline_stamp + lead) + "\n")
     print(f"wrote {arguments.headline}")
 
 

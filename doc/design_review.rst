@@ -545,8 +545,9 @@ cells extracted from R32 on.
        drives them apart; the datasheet states the power sequence and the VREF
        current at a railed FB.
      - function_chop_release_us at five corners
-     - VOUT settles 1.26 us or less after release (ss_cold). While both pins are low,
-       FB sits within 35 mV of VSS and VREF sources up to 1.49 uA (ss_bcs_hot)
+     - VOUT settles 1.26 us or less after release at gain 1 with VIN at VREF
+       (ss_cold). While both pins are low, FB sits within 35 mV of VSS and VREF
+       sources up to 1.49 uA (ss_bcs_hot)
        (``signoff run signoff/artpga.toml`` on commit 9f6197f (SIGNOFF PASS),
        extracted).
    * - C3

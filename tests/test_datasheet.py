@@ -142,29 +142,41 @@ def test_single_corner_row_says_so(tmp_path):
 
 
 def headline_values(bandwidths):
-    """A value of every row that the headline reads, the bandwidth rows as given."""
-    values = {name: [("tt", 1.0, "", "configured")] for entry in table.HEADLINES for group in entry[1:]
-              for name in group}
+    """A value of every row that the headline reads from the run, the bandwidth rows as given."""
+    values = {name: [("tt", 1.0, "", "configured")] for entry in table.HEADLINES for source, names in entry[1:]
+              if source == "run" for name in names}
     values["bandwidth_g8_khz"] = [(where, value, "kHz", "configured") for where, value in bandwidths]
-    values["offset_g8_corners_mv"] = [("tt, 3sigma", -6.2, "mV", "configured"), ("tt, 3sigma", 5.1, "mV", "configured")]
-    values["chop_offset_mv"] = [("tt, 3sigma", 0.04, "mV", "configured"), ("tt, 3sigma", -0.11, "mV", "configured")]
+    values["chop_offset_mv"] = [("tt, 3sigma of 40 samples", 0.04, "mV", "configured"),
+                                ("ss_cold, 3sigma of 40 samples", -0.11, "mV", "configured")]
     values["supply_current_ua"] = [("tt", 16.71, "uA", "configured")]
     return values
 
 
+def record_values(samples=300):
+    """The rows that the headline reads from the kept mismatch record."""
+    where = f"tt, 3sigma of {samples} samples"
+    return {"offset_g8_mv": [(where, -5.62, "mV", "configured"), (where, 5.87, "mV", "configured")],
+            "gain_error_g8_sample_pct": [(where, -0.564, "%", "configured"), (where, 0.516, "%", "configured")]}
+
+
 @pytest.mark.parametrize("order", [[("tt", 158.0), ("ss_hot", 139.0)], [("ss_hot", 139.0), ("tt", 158.0)]])
 def test_headline_takes_the_least_bandwidth_in_both_orders(order):
-    lines = table.headline(headline_values(order))
+    lines = table.headline(headline_values(order), record_values())
     assert lines[0].startswith("- Gain-8 bandwidth of 1 kHz or more")  # the other rows read 1
     values = headline_values(order)
     for name in ("bandwidth_g8_iref_khz", "bandwidth_g8_b_khz", "bandwidth_g8_iref_b_khz"):
         values[name] = [("tt", 500.0, "kHz", "configured")]
-    assert table.headline(values)[0].startswith("- Gain-8 bandwidth of 139 kHz or more")
+    assert table.headline(values, record_values())[0].startswith("- Gain-8 bandwidth of 139 kHz or more")
 
 
 def test_headline_offsets_and_supply():
-    lines = table.headline(headline_values([("tt", 150.0)]))
-    assert "within 6.2 mV in one chopper polarity, and within 0.110 mV" in lines[2]
+    lines = table.headline(headline_values([("tt", 150.0)]), record_values())
+    assert lines[1] == ("- Untrimmed gain error at gain 8 of -0.56 to +0.52% (mean and three sigma of 300 "
+                        "mismatch samples at tt)")
+    assert lines[2].startswith("- Untrimmed offset of -5.6 to +5.9 mV in one chopper polarity (mean and three "
+                               "sigma of 300 samples at tt), and 0.110 mV as the mean of both")
+    assert "three sigma of 40 samples over the corners, with the same draws at every corner" in lines[2]
+    assert "within" not in lines[1] + lines[2]
     assert lines[-1].startswith("- Supply current of 16.7 uA at tt")
 
 
@@ -172,7 +184,50 @@ def test_headline_without_a_row_fails():
     values = headline_values([("tt", 150.0)])
     del values["chop_offset_mv"]
     with pytest.raises(table.TableError, match="chop_offset_mv"):
-        table.headline(values)
+        table.headline(values, record_values())
+
+
+def test_headline_without_the_record_row_fails():
+    record = record_values()
+    del record["offset_g8_mv"]
+    with pytest.raises(table.TableError, match="offset_g8_mv, which the mismatch record has not"):
+        table.headline(headline_values([("tt", 150.0)]), record)
+
+
+def test_headline_of_mixed_sample_counts_fails():
+    record = record_values()
+    record["offset_g8_mv"][0] = ("tt, 3sigma of 40 samples", -5.0, "mV", "configured")
+    with pytest.raises(table.TableError, match="samples"):
+        table.headline(headline_values([("tt", 150.0)]), record)
+
+
+def test_record_names_its_run(tmp_path):
+    record = tmp_path / "record.csv"
+    record.write_text("# run: signoff sim signoff/artpga.toml offset --corner tt --samples 300 on commit abc1234\n"
+                      "# Written by make offset-record from that run's values.csv; do not edit.\n" + HEADER
+                      + 'offset_g8_mv,"tt, 3sigma of 300 samples",-5.7,mV,configured\n')
+    values, run = table.load_record(record)
+    assert values["offset_g8_mv"] == [("tt, 3sigma of 300 samples", -5.7, "mV", "configured")]
+    assert run == "``signoff sim signoff/artpga.toml offset --corner tt --samples 300`` on commit abc1234"
+
+
+def test_record_without_its_run_fails(tmp_path):
+    record = tmp_path / "record.csv"
+    record.write_text(HEADER + 'offset_g8_mv,"tt, 3sigma of 300 samples",-5.7,mV,configured\n')
+    with pytest.raises(table.TableError, match="names 0 runs"):
+        table.load_record(record)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(table.TableError, match="make offset-record"):
+        table.load_record(tmp_path / "record.csv")
+
+
+def test_kept_record_gives_the_headline():
+    record, run = table.load_record(ROOT / "doc" / "records" / "offset_tt_300.csv")
+    lines = table.headline(headline_values([("tt", 150.0)]), record)
+    assert "of 300 mismatch samples at tt" in lines[1]
+    assert run.startswith("``signoff sim signoff/artpga.toml offset --corner tt --samples 300`` on commit ")
 
 
 def test_provenance_without_report_fails(tmp_path):

@@ -97,14 +97,14 @@ the chip causes, headroom, and the model's own bandwidth and settling (same run)
 | Buffer phase margin, IREF 0.85 and 1.2 uA (deg) | at least 55 | 64.0 | ss_bcs_hot, 0.85 uA | met |
 | Buffer phase margin, polarity B, with the IREF limits (deg) | at least 55 | 61.7 | ss_bcs_hot, 0.85 uA | met |
 | Gain-8 bandwidth, IREF 0.85 uA, both polarities (kHz) | at least 100 | 135 | ss_hot | met |
-| Offset at gain 8, mean and three sigma, 40 samples at every corner (mV) | within 12 | 5.03 | ss_cold | met |
-| Gain-8 error of each sample, mean and three sigma, 40 samples at every corner (%) | within 1 | -0.43 | ss_bcs_hot | met |
-| Chopped offset at gain 8, mean of both polarities, three sigma of 40 samples at every corner (mV) | within 0.25 | 0.058 | ss_cold | met |
+| Offset at gain 8, mean and three sigma, 40 samples, the same draws at every corner (mV) | within 12 | 5.03 | ss_cold | met |
+| Gain-8 error of each sample, mean and three sigma, 40 samples, the same draws at every corner (%) | within 1 | -0.43 | ss_bcs_hot | met |
+| Chopped offset at gain 8, mean of both polarities, three sigma of 40 samples, the same draws at every corner (mV) | within 0.25 | 0.058 | ss_cold | met |
 | Chopped offset with CHOP clocked at 20 kHz, eight samples, tt only (mV) | within 0.25 | 0.038 | tt | met |
 | Settling after a polarity change, gain 8, eight samples (us) | at most 15 | 3.43 | ss_hot | met |
 | ADC kickback, 2 pF from VSS through 1 kOhm at VOUT 2.6 V, gains 1 and 8 (us) | at most 15 | 4.02 | ss_hot | met |
-| Release after both chopper pins low through the supply ramp (us) | at most 15 | 1.26 | ss_cold | met |
-| The same release with VIN up before VDD (us) | at most 15 | 0.19 | ss_cold | met |
+| Release after both chopper pins low through the supply ramp, at gain 1 with VIN at VREF (us) | at most 15 | 1.26 | ss_cold | met |
+| The same release with VIN up before VDD, at gain 1 with VIN at VREF (us) | at most 15 | 0.19 | ss_cold | met |
 | Least saturation margin, every amplifier and bias device, every gain, both polarities (mV) | at least 50 | 262 | ss_bcs_hot | met |
 | Least overdrive of the better half of every closed switch (mV) | at least 100 | 393 | ss_cold | met |
 | Gain-8 bandwidth of the model, fitted at the corner (kHz) | at least 100 | 155 | ss_hot | met |
@@ -267,7 +267,8 @@ into build/gds first, since every bench simulates their extraction, and so do
 | `make model-sweep`, `make model-step` | the model's fine sweep and step response at each gain, in build/model |
 | `make model-chop` | the model clocked at 20 kHz with drawn offsets, in build/model |
 | `make model-compare CORNER=tt` | the model against the transistors' steps and gain changes at one corner |
-| `make datasheet` | the datasheet's tables, from the last `signoff run signoff/artpga.toml` |
+| `make datasheet` | the datasheet's tables, from the last `signoff run signoff/artpga.toml` and the kept offset record |
+| `make offset-record` | the offset bench over 300 mismatch samples at tt on the extracted cells, kept in doc/records/offset_tt_300.csv with its run for the datasheet's headline |
 | `make plots` | the curves and layout pictures in doc/ |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`. On a clean

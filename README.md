@@ -116,10 +116,14 @@ polarities and both ends of the output range (`make op CORNER=ss_bcs_hot`). The 
 margin is on the buffer's output PMOS at 2.6 V, and the least switch overdrive on a
 ladder gate with the tap near 1.6 V.
 
-The chopped first stages take the offset at gain 8 from 5.0 mV to 0.058 mV at three
-sigma when the ADC averages the two polarities. A polarity change settles in 3.4 us
-or less, so CHOP can be clocked at up to about 25 kHz with the ADC sampling at the end
-of each half period (doc/datasheet.rst, Chopped mode).
+The chopped first stages take the offset at gain 8 from -5.7 to +5.8 mV at mean and
+three sigma (300 samples at tt on the extracted cells, `signoff sim signoff/artpga.toml
+offset --corner tt --samples 300` on commit f66daa8, kept by `make offset-record`) to
+0.058 mV when the ADC averages the two polarities (mean and three sigma of 40 samples,
+the same draws at every corner). The same 300 samples give a gain error at gain 8 of
+-0.56 to +0.52%. A polarity change settles in 3.4 us or less, so CHOP can be clocked
+at up to about 25 kHz with the ADC sampling at the end of each half period
+(doc/datasheet.rst, Chopped mode).
 
 The loop keeps 75.2 deg or more at gains 2 to 8 at every corner, and the buffer
 lags the output by 6.7 deg or less at the gain-1 crossover (loop bench, same run).
